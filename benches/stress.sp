@@ -26,7 +26,7 @@ let drive = 0.2236/abs(v(rf_out)[1])
 alterparam amp = $&drive
 set drive_text = "$&drive"
 reset
-save rf_out xdut.xlca.cs1 xdut.xlca.cs2 xdut.xdrv.cs1 xdut.xdrv.cs2 vdd xdut.la_n xdut.la_p xdut.ps_n xdut.ps_p xdut.xcore.er xdut.xcore.ic1 xdut.xcore.ic2 xdut.xcore.in1 xdut.xcore.in2 xdut.xcore.itn xdut.xcore.its xdut.xcore.qc1 xdut.xcore.qc2 xdut.xcore.qn1 xdut.xcore.qn2 xdut.xcore.qtn xdut.xcore.qts xdut.xcore.vrep xdut.xdrv.c1 xdut.xdrv.c2 xdut.xdrv.er xdut.xdrv.p1 xdut.xdrv.p2 xdut.xdrv.tail xdut.xdrv.vbr xdut.xlca.c1 xdut.xlca.c2 xdut.xlca.er xdut.xlca.tail xdut.xlca.vrep
+save rf_out xdut.xlca.cs1 xdut.xlca.cs2 xdut.xdrv.cs1 xdut.xdrv.cs2 vdd xdut.la_n xdut.la_p xdut.ps_n xdut.ps_p xdut.xcbias.er xdut.xcore.ic1 xdut.xcore.ic2 xdut.xcore.in1 xdut.xcore.in2 xdut.xcore.itn xdut.xcore.its xdut.xcore.qc1 xdut.xcore.qc2 xdut.xcore.qn1 xdut.xcore.qn2 xdut.xcore.qtn xdut.xcore.qts xdut.xcbias.vrep xdut.xdrv.c1 xdut.xdrv.c2 xdut.xdrv.er xdut.xdrv.p1 xdut.xdrv.p2 xdut.xdrv.tail xdut.xdrv.vbr xdut.xlca.c1 xdut.xlca.c2 xdut.xlca.er xdut.xlca.tail xdut.xlca.vrep
 tran 0.5p 3.3n 0 1p
 
 * Largest Vce of each block
@@ -84,7 +84,7 @@ let vce = v(vdd) - v(xdut.xcore.qn1)
 let vce_core = (vce_core + vce + abs(vce_core - vce))/2
 let vce = v(vdd) - v(xdut.xcore.qn2)
 let vce_core = (vce_core + vce + abs(vce_core - vce))/2
-let vce = v(xdut.xcore.vrep) - v(xdut.xcore.er)
+let vce = v(xdut.xcbias.vrep) - v(xdut.xcbias.er)
 let vce_core = (vce_core + vce + abs(vce_core - vce))/2
 * drv
 let vce_drv = v(xdut.xdrv.c1) - v(xdut.xdrv.tail)

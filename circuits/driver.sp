@@ -46,15 +46,15 @@ XWp2 p2 gnd cparasitic c=10f                     ; wire estimate
 XWo out gnd cparasitic c=10f                     ; wire estimate
 
 * reference: two stacked diodes
-XMh ib ib gr gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode gate, ib at 1.2 to 1.5 V
+XMh ib ib gr gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.7p ad=7.25p ps=49.7u pd=39.6u ; hv cascode gate, wide so ib stays near 1.4 V
 XMr gr gr gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the tail at 25 uA/um
 XRg gr gt gnd rppd w=1u l=7.5u                   ; 2 k with the tail gate filters the tail ripple
 
 * sinks for the pmos references
 XMp x gr gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
-XMc gp ib x gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMh, holds XMp at vds = vgs
+XMc gp ib x gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.7p ad=7.25p ps=49.7u pd=39.6u ; as XMh, holds XMp at vds = vgs and under its rating at power-up
 XMq y gr gnd gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
-XMb pb ib y gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMc
+XMb pb ib y gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.7p ad=7.25p ps=49.7u pd=39.6u ; as XMc
 XRb pe pb gnd rppd w=1u l=19u                    ; 5 k keeps XMb's drain near 1.3 V below the wide PMOS diode
 XMd gp gp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u ; 100 uA at vsg near 1.3 V
 XMe pe pe vdd vdd sg13_hv_pmos w=200u l=1u ng=20 as=31.9p ad=29p ps=226.4u pd=205.8u ; 0.5 uA/um, so XMcs holds its current down to 0.2 V

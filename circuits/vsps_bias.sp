@@ -1,0 +1,117 @@
+* Support circuits of the phase shifter core
+
+* Switch drivers, level shifters, quad base levels and polarity pairs, the
+* unit-gate follower, the PMOS reference, the vb replica and the power-up guard.
+* Schematic only; vsps_core holds what sets the phase and matching.
+.subckt vsps_bias i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
++ i_neg q_neg route_i route_q
++ ib0 ibb0 ib1 ibb1 ib2 ibb2 ib3 ibb3 qb0 qbb0 qb1 qbb1 qb2 qbb2 qb3 qbb3
++ ipa ipb qpa qpb nva nvb ngate nfb rsd rcd rti_h rtq_h vb ib vdd vdd_dig gnd
+
+* Switch drive on vdd_dig, true and complement from two inverters
+XDI0 i_mag0 ibb0 ib0 vdd_dig gnd vsps_drive
+XDI1 i_mag1 ibb1 ib1 vdd_dig gnd vsps_drive
+XDI2 i_mag2 ibb2 ib2 vdd_dig gnd vsps_drive
+XDI3 i_mag3 ibb3 ib3 vdd_dig gnd vsps_drive
+XDQ0 q_mag0 qbb0 qb0 vdd_dig gnd vsps_drive
+XDQ1 q_mag1 qbb1 qb1 vdd_dig gnd vsps_drive
+XDQ2 q_mag2 qbb2 qb2 vdd_dig gnd vsps_drive
+XDQ3 q_mag3 qbb3 qb3 vdd_dig gnd vsps_drive
+
+* Unit-gate follower
+* The core's reference half-unit sinks ib through rsd; the follower drives its
+* gate, nfb, and the filtered copy, ngate, drives every unit.
+XMRF vdd ib nfb gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.2u pd=20.6u ; wide, to keep ib low
+XRRF nfb gnd gnd rhigh w=1u l=5u           ; 7 k, 85 uA so the follower sinks as well as it sources
+XRNG nfb ngate gnd rppd w=1u l=10u         ; 2.6 k with XCNG filters the unit gates
+XCNG ngate gnd cap_cmim w=20u l=20u        ; 600 fF
+
+* PMOS reference for the replica and the hv sinks
+* The core's second half-unit (rcd) sinks it, so its drain sits where the first's does.
+XMPD pref pref vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=5.8p ad=2.9p ps=41.2u pd=20.6u ; 100 uA at 1.2 V
+XMPH nhv pref vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=5.8p ad=2.9p ps=41.2u pd=20.6u ; 1:1
+XMNH nhv nhv gnd gnd sg13_hv_nmos w=24u l=2u ng=4 as=5.22p ad=3.48p ps=37.7u pd=25.2u ; hv reference for the quad levels
+
+* Power-up guard
+* With vdd up and vdd_dig absent, the half-switches are off and ib and pref
+* rise towards vdd. hv cascodes hold the half-switch drains below the lv
+* rating; while vdd_dig is absent nodig turns the cascodes off and pulls
+* the follower's gate and the unit gate line to ground, so no unit surges
+* when vdd_dig arrives.
+XMGS ib ncas rsd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u ; cascode over the half-switch
+XMGC pref ncas rcd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u ; as XMGS
+XRCS vdd ncas gnd rhigh w=0.5u l=50u       ; about 140 k
+XMCA ncas ncas nca gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; two diodes, about 2.1 V
+XMCB nca nca gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMDN nodig vdd_dig gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; on once vdd_dig passes its threshold
+XRDN vdd nodig gnd rhigh w=1u l=29u        ; 40 k, so the hold sets while vdd ramps
+XMDF nodig nodig ndl gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; sets the hold at once
+XRDL ndl nodig gnd rhigh w=0.5u l=145u     ; 400 k with XCDL releases it about 0.5 us late
+XCDL ndl vdd cap_cmim w=30u l=30u          ; 1.35 pF to vdd, so a vdd step sets the hold too
+XMPI ib ndl gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; follower off
+XMPC ncas nodig gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; cascodes off
+XMPG ngate ndl gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit gates off
+
+* Quad base levels, 2 kohm from vdd
+* A standing 50 uA gives the on level at vdd - 0.1 V; another 200 uA
+* steered in by the polarity pair gives the off level at vdd - 0.5 V.
+XRPA vdd ipa gnd rppd w=2u l=15u           ; 2 k
+XRPB vdd ipb gnd rppd w=2u l=15u
+XRQA vdd qpa gnd rppd w=2u l=15u
+XRQB vdd qpb gnd rppd w=2u l=15u
+XRNA vdd nva gnd rppd w=2u l=15u
+XRNB vdd nvb gnd rppd w=2u l=15u
+XMSPA ipa nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u ; 50 uA
+XMSPB ipb nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
+XMSQA qpa nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
+XMSQB qpb nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
+XMSNA nva nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
+XMSNB nvb nhv gnd gnd sg13_hv_nmos w=60u l=2u ng=10 as=10.4p ad=8.7p ps=75.5u pd=62.9u ; 250 uA, the null cell's fixed off level
+XCPA ipa vdd cap_cmim w=26u l=26u          ; 1 pF, quad bases at RF ground
+XCPB ipb vdd cap_cmim w=26u l=26u
+XCQA qpa vdd cap_cmim w=26u l=26u
+XCQB qpb vdd cap_cmim w=26u l=26u
+XCNA nva vdd cap_cmim w=26u l=26u
+XCNB nvb vdd cap_cmim w=26u l=26u
+
+* Polarity pairs, 200 uA steered to the off side
+XMPIA ipa ineg_h ipt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u ; switches the whole 200 uA
+XMPIB ipb ineg_hb ipt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
+XMPIT ipt nhv gnd gnd sg13_hv_nmos w=48u l=2u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.3u ; 200 uA, 0.4 V across 2 k
+XMPQA qpa qneg_h qpt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
+XMPQB qpb qneg_hb qpt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
+XMPQT qpt nhv gnd gnd sg13_hv_nmos w=48u l=2u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.3u
+
+* Level shifters to vdd
+XLSI i_neg ineg_h ineg_hb vdd vdd_dig gnd vsps_shift
+XLSQ q_neg qneg_h qneg_hb vdd vdd_dig gnd vsps_shift
+XLRI route_i rti_h rti_hb vdd vdd_dig gnd vsps_shift
+XLRQ route_q rtq_h rtq_hb vdd vdd_dig gnd vsps_shift
+
+* Base level, 0.45 V plus VBE of a bottom device at full scale
+XMPR vrep pref vdd vdd sg13_hv_pmos w=450u l=1u ng=46 as=68.1p ad=65.2p ps=483u pd=463u ; 15:1, 1.5 mA
+XQR vrep vrep er gnd npn13G2 Nx=1          ; 1.5 mA, a bottom device at full scale
+XRR er gnd gnd rppd w=4u l=4.35u           ; 300 ohm puts the tails near 0.45 V
+XRVB vrep vb gnd rppd w=1u l=2u            ; 555 ohm isolates XCVB from the replica
+XCVB vb gnd cap_cmim w=52u l=52u           ; 4 pF, vb is the QAF's RF ground
+
+.ends vsps_bias
+
+
+* Switch drive, on vdd_dig
+.subckt vsps_drive in outb out vdd_dig gnd
+XMN1 outb in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; minimum, gates only
+XMP1 outb in vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2:1 for equal edges
+XMN2 out outb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP2 out outb vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+.ends vsps_drive
+
+* Level shifter, vdd_dig to vdd
+.subckt vsps_shift in out outb vdd vdd_dig gnd
+XMNI inb in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMPI inb in vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMN1 outb in gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; overcomes XMP1 at 1.08 V gate
+XMN2 out inb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP1 outb out vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; weak latch
+XMP2 out outb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+.ends vsps_shift
