@@ -6,7 +6,7 @@ RTL_FLAGS := -g2012 -Wall -I rtl
 RTL_SOURCES := rtl/phase_ctrl.sv rtl/phase_table.svh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl table test test-python test-rtl signoff check typical times clean
+.PHONY: all setup rtl table test test-python test-rtl signoff check typical times crossed clean
 
 all: rtl
 
@@ -61,6 +61,15 @@ typical: setup rtl
 # Run time of each bench at each corner, from the last whole run
 times:
 	$(PYTHON) scripts/bench_times.py build/signoff/txch/spec
+
+# Short benches at the crossed corners of scripts/crossed.toml, outside CI
+CROSSED_CORNERS := fast_hot_low slow_cold_high slow_dev_fast_rc fast_dev_slow_rc
+CROSSED_BENCHES := ac stress testpin seq
+crossed: rtl
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim scripts/crossed.toml $$bench --corner $$corner --samples 0 --out build/crossed/$$bench-$$corner \
+	    | grep -E "^(row|$$bench )" || echo "crossed: $$bench at $$corner gave no figures"; \
+	done; done
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ XDQ3 q_mag3 qbb3 qb3 vdd_dig gnd vsps_drive
 * The core's reference half-unit sinks ib through rsd; the follower drives its
 * gate, nfb, and the filtered copy, ngate, drives every unit.
 XMRF vdd ib nfb gnd sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.2u pd=20.6u ; wide, to keep ib low
-XRRF nfb gnd gnd rhigh w=1u l=5u           ; 7 k, 85 uA so the follower sinks as well as it sources
+XRRF nfb gnd gnd rhigh w=1u l=21u          ; 29 k, 20 uA for the follower
 XRNG nfb ngate gnd rppd w=1u l=10u         ; 2.6 k with XCNG filters the unit gates
 XCNG ngate gnd cap_cmim w=20u l=20u        ; 600 fF
 
@@ -40,9 +40,8 @@ XMNH nhv nhv gnd gnd sg13_hv_nmos w=24u l=2u ng=4 as=5.22p ad=3.48p ps=37.7u pd=
 * when vdd_dig arrives.
 XMGS ib ncas rsd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u ; cascode over the half-switch
 XMGC pref ncas rcd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u ; as XMGS
-XRCS vdd ncas gnd rhigh w=0.5u l=50u       ; about 140 k
-XMCA ncas ncas nca gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; two diodes, about 2.1 V
-XMCB nca nca gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XRCS vdd ncas gnd rhigh w=1u l=29u        ; 40 k, about 12 uA
+XMCA ncas ncas vdd_dig gnd sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u ; as XMGS's density, so rsd sits near vdd_dig, the test-mode tail level
 XMDN nodig vdd_dig gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; on once vdd_dig passes its threshold
 XRDN vdd nodig gnd rhigh w=1u l=29u        ; 40 k, so the hold sets while vdd ramps
 XMDF nodig nodig ndl gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; sets the hold at once

@@ -74,32 +74,33 @@ XMQU3F qd3 ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.2u 
 XMQU3G qd3 ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
 XMQU3H qd3 ngate vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
 
-* I steering pairs, sized for 0.1 V at the bit's current
-XMIS0 its ib0 id0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2 um per unit
-XMIN0 itn ibb0 id0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMIS1 its ib1 id1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-XMIN1 itn ibb1 id1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-XMIS2 its ib2 id2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
-XMIN2 itn ibb2 id2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
-XMIS3 its ib3 id3 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
-XMIN3 itn ibb3 id3 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
+* I steering pairs, 2 um fingers at 100 uA each
+* At 100 uA/um the switches left the units in triode at slow_hot.
+XMIS0 its ib0 id0 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; two fingers per unit
+XMIN0 itn ibb0 id0 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMIS1 its ib1 id1 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
+XMIN1 itn ibb1 id1 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
+XMIS2 its ib2 id2 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
+XMIN2 itn ibb2 id2 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
+XMIS3 its ib3 id3 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.22p ad=4.64p ps=41.2u pd=36.6u
+XMIN3 itn ibb3 id3 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.22p ad=4.64p ps=41.2u pd=36.6u
 
 * Q steering pairs
-XMQS0 qts qb0 qd0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMQN0 qtn qbb0 qd0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMQS1 qts qb1 qd1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-XMQN1 qtn qbb1 qd1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-XMQS2 qts qb2 qd2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
-XMQN2 qtn qbb2 qd2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
-XMQS3 qts qb3 qd3 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
-XMQN3 qtn qbb3 qd3 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
+XMQS0 qts qb0 qd0 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMQN0 qtn qbb0 qd0 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMQS1 qts qb1 qd1 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
+XMQN1 qtn qbb1 qd1 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.7u pd=9.16u
+XMQS2 qts qb2 qd2 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
+XMQN2 qtn qbb2 qd2 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.3u
+XMQS3 qts qb3 qd3 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.22p ad=4.64p ps=41.2u pd=36.6u
+XMQN3 qtn qbb3 qd3 vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.22p ad=4.64p ps=41.2u pd=36.6u
 
 * Reference half-units for the unit gate
 * Half a unit under half a bit-0 switch gated at vdd_dig copies the
 * test-mode path of every unit; the follower in vsps_bias closes the loop.
-XMRS rsd vdd_dig rb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; half a bit-0 switch
+XMRS rsd vdd_dig rb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; half a bit-0 switch, one of its fingers
 XMRU rb nfb vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u ; half a unit at 100 uA
-XMRC rcd vdd_dig rc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as XMRS
+XMRC rcd vdd_dig rc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; as XMRS
 XMRP rc ngate vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u ; as XMRU, 100 uA for the PMOS reference
 
 * Test switches, signal tail to the pin
