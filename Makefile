@@ -1,14 +1,15 @@
 # causeway-beam transmit channel
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 IVERILOG ?= iverilog
 VVP ?= vvp
 RTL_FLAGS := -g2012 -Wall -I rtl
 RTL_SOURCES := rtl/phase_ctrl.sv rtl/phase_table.svh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl table test test-python test-rtl signoff check typical times crossed clean
+.PHONY: all setup rtl layout picture table test test-python test-rtl signoff check typical times crossed clean
 
-all: rtl
+all: rtl layout
 
 # Python packages that the measurement code and tests import
 setup:
@@ -24,8 +25,19 @@ build/rtl/phase_ctrl_cosim.vvp: rtl/phase_ctrl_cosim.sv $(RTL_SOURCES)
 build/rtl/phase_table.inc: rtl/phase_table.svh scripts/phase_table_spice.py measure/testpin.py
 	$(PYTHON) scripts/phase_table_spice.py $< $@
 
-# Decode table from a weight-pair sweep of the whole channel at tt (about 6 CPU minutes)
-table: build/rtl/phase_ctrl_cosim.vvp
+# Drawn core from its klayout.db script; never committed
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/layout/vsps_core.gds
+
+build/layout/vsps_core.gds: layout/vsps_core.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/vsps_core.py
+
+# Picture of the drawn core for the README
+picture: build/layout/vsps_core.gds
+	$(KLAYOUT_ENV) klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/vsps_core.png
+
+# Decode table from a weight-pair sweep of the whole channel at tt, on the extracted core (about 6 CPU minutes)
+table: build/rtl/phase_ctrl_cosim.vvp build/layout/vsps_core.gds
 	$(PYTHON) scripts/gen_phase_table.py
 	$(MAKE) rtl
 
@@ -43,7 +55,7 @@ test-rtl: build/rtl/tb_phase_ctrl.vvp
 	$(VVP) -n $< +table=rtl/phase_table.svh
 
 # Sign-off of every configuration; only SIGNOFF PASS is signed off
-signoff: rtl
+signoff: rtl layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

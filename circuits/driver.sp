@@ -6,7 +6,7 @@
 .subckt driver in_p in_n out ib vdd gnd
 
 * phase shifter load
-XLin in_p in_n ct coil_ct l=270p k=0.5           ; tunes about 100 fF per side to 42.5 GHz
+XLin in_p in_n ct coil_ct l=245p k=0.5           ; centres the band at 42.5 GHz on the extracted core's output
 XRct vdd ct gnd rsil w=10u l=5.9u                ; 5 ohm damps the input common mode, 10 um for 4 mA
 XRin in_p in_n gnd rppd w=1u l=2u                ; 570 ohm sets the transimpedance and the band
 XWip in_p gnd cparasitic c=10f                   ; wire estimate

@@ -49,3 +49,27 @@ Fix: reltol 1e-3 in that deck alone and a 2 ps step cap. The fitted phases moved
 With the LCA and driver cascode bases at vdd - 0.2 V, the lower pair's Vce and Vcb followed the supply one to one. At 1 to 1.5 mA per stripe the pair sits near quasi-saturation, so its transit time and input capacitance moved with the supply, and the channel's phase moved 5.7 deg and its gain 0.52 dB from 2.375 to 2.625 V at slow_hot (limits 4 deg and 0.5 dB). The LCA pair also sat at a Vbc of +0.36 V at slow_cold. A second, smaller part came from the bias block, whose core output lost headroom at 2.375 V and whose 2 um NMOS mirror moved every reference by 0.6 %.
 
 Fix: each cascode base sits on two diode-connected npn13G2 over the replica's emitter, fed by a wide hv PMOS at 0.5 uA/um, so the pair's Vce no longer follows vdd. Where the feed runs out of headroom (slow_cold at 2.375 V) the whole stack, tail level included, drops together. In the driver a 2.2 k resistor from vdd lifts the stack at the fast corners, which keeps the cascode's Vce at rated output under 1.5 V. The bias mirror is 8 um long and its PMOS devices four times wider. The push is now at most 1.87 deg and 0.17 dB.
+
+## A ground probe that read zero
+
+The first power-up bench measured the core's ground current through a 0 V source between the core's gnd port and the channel's ground, and read exactly 0 A. ngspice takes a net named gnd as node 0 in every subcircuit, whatever it is wired to, so the core's devices were tied to node 0 directly.
+
+Fix: the core's ground port is vss, and txch joins it to gnd through the probe.
+
+## lv reference sinks at the full supply while vdd comes up
+
+The power-up bench found 2.35 V across the LCA's PMOS-reference sinks (XMNE, XMNP) and 2.34 V across the driver's (XMb, XMc) at the end of a 100 ns vdd ramp, in both supply orders. The bias block's mirrors come up some 50 ns after vdd, and until then the sinks carry no current and their drains follow the PMOS diodes up to vdd.
+
+Fix: hv NMOS cascodes over those sinks, gated from an hv diode stacked on each block's reference diode, so the lv drains stay one threshold below the reference pin. The largest lv voltage at power-up is now the vdd_dig level.
+
+## DAC surge when vdd_dig arrives
+
+With the first guard, which held the unit gate line low only while vdd_dig was below the detector's threshold, the core's ground current peaked at 1.87 times its settled value when vdd_dig came up in 100 ns. Once released at about 0.7 V of vdd_dig, the half-switch was still weak, the loop drove the follower's gate up to 2.2 V and the unit gate to 0.84 V, and the source follower could not pull the gate line down as fast as vdd_dig rose. A faster follower sink cut the peak only to 1.53, and a release in which the cascode gate let go after the follower's gate wound the loop up again (peak 1.91).
+
+Fix: the hold is released 0.5 us after vdd_dig arrives, through an RC with a diode that sets it at once; a capacitor to vdd sets it on a vdd step too, and the cascode gate is released first. The peak is now 1.00 of the settled current at every corner in both orders.
+
+## Test-pin error 1.39 of the allowance at slow_hot
+
+Once the guard's cascode set the reference half-switch's drain, the test-pin error at slow_hot rose from 0.44 to 1.39 of the allowance. The steering switches and the half-switch ran at 100 uA/um with their gates at vdd_dig = 1.08 V, which left the units and the reference half-unit at 0.18 V of drain, in triode, so an 8 mV difference between the half-switch's 1 um finger and the bit switches' 2 um fingers moved every unit by 4 %. The first core had matched only because the half-switch sat at 1.55 V of drain, where its DIBL lifted the reference by about the same amount; that drain was also at the lv rating.
+
+Fix: every steering switch and the half-switch have 2 um fingers at 100 uA a finger (50 uA/um). The units sit above saturation and the error is 0.12 at tt and 0.20 at slow_hot.
