@@ -36,8 +36,31 @@ Rload rf_out 0 50
 
 * reltol 1e-3 moves the fitted phases by under 0.3 deg against 1e-4 and halves the run
 .options method=gear reltol=1e-3
+
+* Step cap 2 ps around each carrier burst, 5.9 to 7.5 ns plus 5 ns a code
+* Without tmax, ngspice sets the cap at each resume: tstep (2 ps), or tstop/50
+* under nostepsizelimit, where truncation error alone sets the step. Vgate's
+* edge at 6 ns is a breakpoint, so the stop after 5.9 ns falls before it.
 .control
 save rf_out ref
-tran 2p 82.5n 0 2p
+set nostepsizelimit
+stop when time > 5.9n
+tran 2p 82.5n
+let k = 0
+while k < 16
+  delete all
+  unset nostepsizelimit
+  if k < 15
+    let t_off = 7.5e-9 + 5e-9*k
+    stop when time > $&t_off
+    resume
+    delete all
+    set nostepsizelimit
+    let t_on = 10.9e-9 + 5e-9*k
+    stop when time > $&t_on
+  end
+  resume
+  let k = k + 1
+end
 wrdata main.txt v(rf_out) v(ref)
 .endc

@@ -1,4 +1,4 @@
-* Stability factor of the 16 states, 1 to 100 GHz
+* Stability factor of the 16 states, 1 to 224 GHz
 
 .include circuits/txch.sp
 .include benches/fixture.inc
@@ -17,6 +17,8 @@ Ik6 0 xdut.q_n dc 0 pulse(0 1m 0.1n 10p 10p 20p 10)
 Ik7 0 xdut.xdrv.bp dc 0 pulse(0 1m 0.1n 10p 10p 20p 10)
 Ik8 0 xdut.xdrv.bn dc 0 pulse(0 1m 0.1n 10p 10p 20p 10)
 
+* 20 points a decade from 1 GHz on, so the locked row's 1 to 100 GHz points
+* are unchanged; the sweep ends at the first of them past 200 GHz.
 .control
 save rf_in_p rf_in_n rf_out
 let k = 0
@@ -27,7 +29,7 @@ while k < 16
   while p < 4
     alterparam port = $&p
     reset
-    ac dec 20 1e9 100e9
+    ac dec 20 1e9 223.8721139e9
     set cols = ( $cols {$curplot}.v(rf_in_p) {$curplot}.v(rf_in_n) {$curplot}.v(rf_out) )
     let p = p + 1
   end

@@ -14,6 +14,10 @@ worst over all of them:
     python3 -m measure.ports stability z_state*.txt   prints mu_min, mu_min_freq_ghz
     python3 -m measure.ports s22 z_state*.txt         prints s22_max_db
 
+--band FMIN FMAX judges only the points inside it. With --wide, stability
+also prints mu_min_200 and mu_min_200_ghz over 1 to 200 GHz, which the sweep
+must cover.
+
 Each port is referred to 50 ohm single-ended, so the differential input
 is a 100 ohm port.
 """
@@ -28,6 +32,8 @@ from measure.phasor import read_wrdata
 Z0 = 50.0
 Z_NAMES = ["z11", "z21", "z31", "z12", "z22", "z32", "z13", "z23", "z33"]
 S22_FLOOR_DB = -300.0
+WIDE_BAND = (1e9, 200e9)
+BAND_RTOL = 1e-9
 
 
 def _square_stack(matrix, what):
@@ -140,10 +146,17 @@ def channel_two_port(path):
 def _band_mask(path, freq, band):
     if band is None:
         return np.ones(len(freq), dtype=bool)
-    mask = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    mask = (freq >= band[0] * (1 - BAND_RTOL)) & (freq <= band[1] * (1 + BAND_RTOL))
     if not np.any(mask):
         raise ValueError(f"{path}: no frequency point in the band")
     return mask
+
+
+def _covered_mask(path, freq, band):
+    if freq[0] > band[0] * (1 + BAND_RTOL) or freq[-1] < band[1] * (1 - BAND_RTOL):
+        raise ValueError(f"{path}: sweep from {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz "
+                         f"does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+    return _band_mask(path, freq, band)
 
 
 def _main(argv):
@@ -153,9 +166,13 @@ def _main(argv):
     parser.add_argument("files", nargs="+", help="one wrdata file of z11..z33 per state")
     parser.add_argument("--band", nargs=2, type=float, metavar=("FMIN", "FMAX"),
                         help="judge only these frequencies, Hz (default: the whole file)")
+    parser.add_argument("--wide", action="store_true",
+                        help="stability only: also mu_min_200 over 1 to 200 GHz")
     parser.add_argument("--states", type=int,
                         help="number of state files expected")
     args = parser.parse_args(argv)
+    if args.wide and args.figure != "stability":
+        raise ValueError("--wide applies to stability only")
 
     # Collect the state files
     paths = cli.data_paths(args.files)
@@ -165,14 +182,20 @@ def _main(argv):
     # Find the worst over states and frequencies
     figures = {}
     worst = None
+    worst_wide = None
     for path in paths:
-        freq, s2 = channel_two_port(path)
-        mask = _band_mask(path, freq, args.band)
-        freq, s2 = freq[mask], s2[mask]
+        freq_all, s2_all = channel_two_port(path)
+        mask = _band_mask(path, freq_all, args.band)
+        freq, s2 = freq_all[mask], s2_all[mask]
         if args.figure == "stability":
             value, index = mu_min(s2)
             if worst is None or value < worst[0]:
                 worst = (value, freq[index])
+            if args.wide:
+                wide = _covered_mask(path, freq_all, WIDE_BAND)
+                value, index = mu_min(s2_all[wide])
+                if worst_wide is None or value < worst_wide[0]:
+                    worst_wide = (value, freq_all[wide][index])
         else:
             value = float(np.max(s22_db(s2)))
             if worst is None or value > worst[0]:
@@ -181,6 +204,9 @@ def _main(argv):
     if args.figure == "stability":
         figures["mu_min"] = worst[0]
         figures["mu_min_freq_ghz"] = worst[1] / 1e9
+        if args.wide:
+            figures["mu_min_200"] = worst_wide[0]
+            figures["mu_min_200_ghz"] = worst_wide[1] / 1e9
     else:
         figures["s22_max_db"] = worst[0]
     problems = []

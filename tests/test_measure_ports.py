@@ -171,6 +171,57 @@ def test_stability_entry_takes_worst_state_and_frequency(tmp_path, capsys, order
     assert values == pytest.approx({"mu_min": 1 / 0.9025, "mu_min_freq_ghz": 100.0}, abs=1e-5)
 
 
+WIDE_FREQ = np.array([0.5e9, 1e9, 50e9, 100e9, 150e9, 200e9, 250e9])
+
+
+def wide_file(path, losses, freq=WIDE_FREQ):
+    return write_z(path, freq, channel_z([two_port(0, k, k, 0) for k in losses]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_wide_band_takes_worst_state_and_frequency(tmp_path, capsys, order):
+    # Pads of loss k have mu = 1/k^2; points outside each band must not count
+    first = wide_file(tmp_path / "z_state0.txt", [0.99, 0.6, 0.5, 0.7, 0.8, 0.5, 0.99])
+    last = wide_file(tmp_path / "z_state1.txt", [0.99, 0.5, 0.5, 0.5, 0.5, 0.9, 0.99])
+
+    files = [str(first), str(last)][::order]
+    code, values, err = run_entry(["stability", *files, "--band", "1e9", "100e9", "--wide"],
+                                  capsys)
+    assert code == 0, err
+    assert values == pytest.approx({"mu_min": 1 / 0.49, "mu_min_freq_ghz": 100.0,
+                                    "mu_min_200": 1 / 0.81, "mu_min_200_ghz": 200.0},
+                                   abs=1e-5)
+
+
+def test_stability_without_wide_prints_no_wide_figure(tmp_path, capsys):
+    path = wide_file(tmp_path / "z_state0.txt", [0.5, 0.6, 0.5, 0.5, 0.5, 0.9, 0.5])
+
+    code, values, err = run_entry(["stability", str(path), "--band", "1e9", "100e9"], capsys)
+    assert code == 0, err
+    assert values == pytest.approx({"mu_min": 1 / 0.36, "mu_min_freq_ghz": 1.0}, abs=1e-5)
+
+
+@pytest.mark.parametrize("freq, message", [
+    (WIDE_FREQ[1:6] * [1.01, 1, 1, 1, 1], "sweep from 1.01 to 200 GHz does not cover 1 to 200 GHz"),
+    (WIDE_FREQ[:5], "sweep from 0.5 to 150 GHz does not cover 1 to 200 GHz"),
+])
+def test_stability_wide_band_must_be_covered(tmp_path, capsys, freq, message):
+    path = wide_file(tmp_path / "z_state0.txt", [0.5] * len(freq), freq)
+
+    code, values, err = run_entry(["stability", str(path), "--wide"], capsys)
+    assert code == 1
+    assert values == {}
+    assert message in err and err.count("\n") == 1
+
+
+def test_wide_applies_to_stability_only(tmp_path, capsys):
+    path = wide_file(tmp_path / "z_state0.txt", [0.5] * len(WIDE_FREQ))
+
+    code, values, err = run_entry(["s22", str(path), "--wide"], capsys)
+    assert code == 1 and values == {}
+    assert "--wide applies to stability only" in err
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_s22_entry_takes_worst_state(tmp_path, capsys, order):
     low = write_z(tmp_path / "z_state0.txt", FREQ,
@@ -212,7 +263,7 @@ def too_few_states(tmp_path):
     return [str(pad_file(tmp_path / "z_state0.txt", [0.5, 0.5, 0.5])), "--states", "16"]
 
 
-@pytest.mark.parametrize("figure", ["stability", "s22"])
+@pytest.mark.parametrize("figure", [["stability"], ["stability", "--wide"], ["s22"]])
 @pytest.mark.parametrize("make, message", [
     (lambda tmp: [str(tmp / "absent.txt")], "absent.txt: file not found"),
     (lambda tmp: [str(tmp / "z_*.txt")], "z_*.txt: no file matches"),
@@ -221,7 +272,7 @@ def too_few_states(tmp_path):
     (too_few_states, "1 state files where 16 are expected"),
 ])
 def test_entry_fails_on_bad_input(tmp_path, capsys, figure, make, message):
-    code, values, err = run_entry([figure, *make(tmp_path)], capsys)
+    code, values, err = run_entry([*figure, *make(tmp_path)], capsys)
 
     assert code == 1
     assert values == {}
