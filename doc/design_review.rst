@@ -82,7 +82,7 @@ Second review
      - The binding gain row is judged with the core schematic, while the drawn core's wiring can cost several dB that no other row sees.
      - Serious
      - Once the core is drawn, its configuration of kind analog also runs the whole channel with the extracted core and the other blocks as transistors, and holds the 42.5 GHz gain to 6 dB at every corner.
-     - Open (channel-gain-extracted), with the layout.
+     - Covered. signoff/vsps_core.toml runs the channel bench with the extracted core at every corner and holds its gain by the row channel_gain_extracted; the channel configuration simulates the extracted core in every bench, its gain row included.
    * - S2
      - The mu factor cannot see a common-mode oscillation inside the chain, where a pair's emitters work into its tail capacitance.
      - Serious
@@ -109,14 +109,54 @@ The built channel departs from the plan in four ways, and the departures were re
      - Fix
      - Test or run, and status
    * - A1
-     - With vdd up and vdd_dig absent, the reference stack's half-switches are off, the 100 uA from the bias block lifts the core's ib pin to vdd, and the lv NMOS XMRS and XMRC see 2.4 to 2.6 V of drain at fast_cold, over the kit's 1.6 V. The unit gate line then sits at 1.48 V, so the DAC current surges when vdd_dig arrives.
+     - With vdd up and vdd_dig absent, the reference stack's half-switches are off, the 100 uA from the bias block lifts the core's ib pin to vdd, and the lv NMOS XMRS and XMRC see 2.4 to 2.6 V of drain at fast_cold, over the kit's 1.5 V. The unit gate line then sits at 1.48 V, so the DAC current surges when vdd_dig arrives.
      - Serious
-     - Until the core has a guard (an hv cascode above the half-switches and a pull-down on the unit gate line while vdd_dig is absent), vdd_dig must be up no later than vdd, which the README states.
-     - Open (power-sequence-guard). No bench yet powers vdd_dig after vdd.
+     - vsps_bias carries a guard: hv cascodes over the half-switches, gated from a diode over vdd_dig and held off while vdd_dig is absent, and a hold that pulls the follower's gate and the unit gate line to ground until 0.5 us after vdd_dig arrives or vdd steps up.
+     - Covered. The seq bench brings vdd up 1 us before vdd_dig and the reverse at every corner, and prints the largest voltage across any lv MOS in the channel (row power_up_lv_stress, at most 1.5 V) and the core's ground current over its settled value (row power_up_dac_surge, at most 1.1). The same bench found the LCA's and driver's lv reference sinks at the full supply during the vdd ramp; hv cascodes now guard them too.
    * - A2
      - The driver's lv NMOS XMb, which sinks the reference of the wide PMOS diode, had its drain 1.7 to 1.9 V above its bulk.
      - Minor
-     - A 5 kohm rppd in series with its drain, as in the LCA's copy.
-     - Covered by the operating points of the stress and ac benches at every corner.
+     - A 5 kohm rppd in series with its drain, as in the LCA's copy; XMb and XMc are now hv cascodes over the lv sinks.
+     - Covered by the seq bench's lv stress at every corner.
 
 Checked and found sound in that review: the core's reference loop has 85 to 91 degrees of phase margin at every corner and no state stuck at zero current while vdd_dig is present; the loop still holds 100 uA at vdd_dig of 1.08 V; the LCA and driver stacks keep the tails at 0.45 V and the lower pairs' Vbc under +0.18 V at slow_cold where their feeds leave saturation; the core's bottom pairs peak at a Vbc of +0.196 V at slow_cold at rated output, 4 mV inside the plan's bound; the largest HBT Vce at rated output is 1.48 V at fast_hot; the generated table reads correctly.
+
+Review of the later plan
+------------------------
+
+The plan for the drawn core, the power-up guard, the stability sweep and the run time was reviewed by hand before the work began. Each case below names the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - The planted 7-unit MSB patched only the core's schematic, which the extracted core no longer simulates: either LVS fails, which is a crash and no catch, or the extraction keeps 8 units and the fault is missed.
+     - Blocking
+     - The patch wires the eighth unit's drain to ground in the schematic and in the layout script alike, so LVS matches 7 units.
+     - Covered. The fault entry dac_msb_seven_units builds the layout from the patched script, and the test-pin row fails on it at every corner.
+   * - L2
+     - The stress bench read the vb replica's nodes inside vsps_core, which a split into vsps_bias moves.
+     - Blocking as written
+     - The probes moved with their nets (xdut.xcbias.vrep, er); every probed net inside the core is labelled on metal. The stress bench now flattens the deck and finds every HBT itself.
+     - Covered. ac and stress at tt gave the same figures to every printed digit before and after the split (gain 16.1215 dB, RMS phase 2.74689 deg, RMS gain 0.558518 dB, largest Vce 1.342509 V).
+   * - L3
+     - The QAF was centred on the schematic core's estimated input load, and each fF moves the quadrature by 0.37 deg, so the qaf rows could fail on the extraction and the decode table go stale.
+     - Serious
+     - The QAF was checked on the extracted core at tt, the driver's input coil re-centred on it (245 pH), and the decode table regenerated through signoff on the extraction (make table).
+     - Covered. The qaf rows and every channel row run on the extracted core (see the README's results).
+   * - L4
+     - A mu sweep from low frequencies puts its minimum at the lowest point by construction, so a rule that the minimum lie inside the sweep fails.
+     - Serious
+     - The locked row keeps 1 to 100 GHz; the project's stability_200 row carries mu on to 200 GHz, and the reference loop has its own loop-gain bench.
+     - Covered. stability prints mu_min_200 and where it lies at every corner; refloop prints the loop's phase margin (row reference_loop_phase_margin, at least 45 deg).
+   * - L5
+     - The CPU time of CI grows with the extracted core, the new benches and the faults, and the main bench's time-out had a margin of 1.6.
+     - Serious
+     - The main transient caps its step at 2 ps only around the carrier bursts (phases within 0.17 deg of the old setting at tt), and each time-out is set from a loaded CI run on the extracted core.
+     - Covered. The README's run-time table comes from that run.

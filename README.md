@@ -48,7 +48,7 @@ Beside the rows, the benches print the operating point. The core's signal tail a
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges the benches against the locked limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows and parts listed in `signoff/pending`, which CI prints.
 
-It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
+It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with its Python module, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Use
 
@@ -59,7 +59,7 @@ make typical
 make check
 ```
 
-`make check` installs the Python packages, builds the controller for ngspice and the decode table for the benches, runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt`. `make table` sweeps the weight pairs at tt and writes a new `rtl/phase_table.svh` (about six CPU minutes).
+`make check` installs the Python packages, builds the controller for ngspice and the decode table for the benches, draws the core (`make layout`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, and `vsps_core.toml`, the drawn core's DRC, LVS and its own rows. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`.
 
 ## Ports
 
@@ -78,7 +78,7 @@ The channel is `txch` in `circuits/txch.sp`.
 | vdd_dig | supply | 1.08 to 1.32 V logic supply of the controller and the DAC switch drive |
 | gnd | supply | Ground |
 
-Bring vdd_dig up no later than vdd. With vdd present and vdd_dig absent, the core's reference stack lifts two lv NMOS to the full supply, and the DAC current surges when vdd_dig arrives; the guard for this case is not built yet.
+The supplies may come up in either order. While vdd_dig is absent, a guard in vsps_bias holds the core's unit gate line at ground and its reference cascodes off, and it lets go 0.5 µs after vdd_dig arrives (or after vdd steps up), so no lv device sees more than its rating and the DAC current does not overshoot (the seq bench, below).
 
 The controller is `phase_ctrl` in `rtl/phase_ctrl.sv`.
 
@@ -98,14 +98,15 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One hand-written subcircuit a block: bias, lca, qaf, vsps_core, driver; the coil and balun models; txch, which joins them |
+| circuits/ | One hand-written subcircuit a block: bias, lca, qaf, vsps_core (the drawn part of the phase shifter), vsps_bias (its support circuits and power-up guard), driver; the coil and balun models; txch, which joins them |
+| layout/ | vsps_core.py, the klayout.db script that draws the core (`make layout`, into build/layout/) |
 | rtl/ | The controller, its decode table and the wrapper that ngspice's d_cosim runs |
 | benches/ | Plain ngspice decks, one for each row of the specification, and the fixture they share |
 | measure/ | Measurement code of the benches (phase and gain errors, S-parameters and mu, phase from a transient, test-pin currents) |
-| scripts/ | The decode table generator and its SPICE writer, and the run-time table |
-| signoff/ | The configuration, the locked limits and the pending list |
+| scripts/ | The decode table generator and its SPICE writer, the run-time table, the core's picture and the crossed-corner configuration |
+| signoff/ | The configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | Python tests of the measurement code and the generator, the RTL self-check, planted faults and test inputs |
-| doc/ | The design review table and the design failures met so far |
+| doc/ | The design review table, the design failures met so far, the crossed-corner results and the core's picture |
 
 ## Run time
 
