@@ -11,8 +11,21 @@ from tests.figure_lines import run_figures
 CASES = Path(__file__).parent / "cases" / "devstress"
 
 
-def args(kind, *raws, deck="deck.sp"):
-    return [kind, "--deck", str(CASES / deck)] + [str(CASES / r) for r in raws]
+@pytest.fixture
+def raws(tmp_path):
+    """Three points of vdd, mid and the inner gate n1; run2 swings n1 to 2.4 V; short is cut."""
+    t = np.array([0.0, 1e-9, 2e-9])
+    base = {"time": t, "v(vdd)": np.array([2.0, 2.0, 1.0]), "v(mid)": np.array([0.5, 0.2, 0.1]),
+            "v(xtop.xin.n1)": np.array([0.0, 1.9, 0.0])}
+    write_raw(tmp_path / "run.raw", base, binary=False)
+    write_raw(tmp_path / "run2.raw", dict(base, **{"v(xtop.xin.n1)": np.array([0.0, 2.4, 0.0])}), binary=False)
+    text = (tmp_path / "run.raw").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(text[:-2]) + "\n")
+    return tmp_path
+
+
+def args(kind, folder, *raw_names, deck="deck.sp"):
+    return [kind, "--deck", str(CASES / deck)] + [str(folder / r) for r in raw_names]
 
 
 def test_flatten_maps_ports_through_two_levels():
@@ -22,39 +35,39 @@ def test_flatten_maps_ports_through_two_levels():
                     "xtop.xin.xm2": ["mid", "xtop.xin.n1", "0", "0"]}
 
 
-def test_lv_worst_is_the_outer_drain(capsys):
-    code, figures, err = run_figures(devstress.main, args("lv", "run.raw"), capsys)
+def test_lv_worst_is_the_outer_drain(raws, capsys):
+    code, figures, err = run_figures(devstress.main, args("lv", raws, "run.raw"), capsys)
     assert code == 0, err
     assert figures == {"lv_vmax_v": pytest.approx(2.0)}
 
 
-def test_lv_worst_over_runs_in_both_orders(capsys):
+def test_lv_worst_over_runs_in_both_orders(raws, capsys):
     for order in (("run.raw", "run2.raw"), ("run2.raw", "run.raw")):
-        code, figures, err = run_figures(devstress.main, args("lv", *order), capsys)
+        code, figures, err = run_figures(devstress.main, args("lv", raws, *order), capsys)
         assert code == 0, err
         assert figures["lv_vmax_v"] == pytest.approx(2.4)
 
 
-def test_hbt_vce_keeps_its_sign(capsys):
-    code, figures, err = run_figures(devstress.main, args("hbt", "run.raw"), capsys)
+def test_hbt_vce_keeps_its_sign(raws, capsys):
+    code, figures, err = run_figures(devstress.main, args("hbt", raws, "run.raw"), capsys)
     assert code == 0, err
     assert figures["hbt_vmax_v"] == pytest.approx(1.8)
 
 
-def test_truncated_raw_fails(capsys):
-    code, figures, err = run_figures(devstress.main, args("lv", "short.raw"), capsys)
+def test_truncated_raw_fails(raws, capsys):
+    code, figures, err = run_figures(devstress.main, args("lv", raws, "short.raw"), capsys)
     assert code == 1 and not figures and "numbers" in err
 
 
-def test_missing_raw_fails(capsys):
-    code, figures, err = run_figures(devstress.main, args("lv", "absent.raw"), capsys)
+def test_missing_raw_fails(raws, capsys):
+    code, figures, err = run_figures(devstress.main, args("lv", raws, "absent.raw"), capsys)
     assert code == 1 and not figures
 
 
-def test_unsaved_net_fails(tmp_path, capsys):
-    deck = tmp_path / "deck.sp"
+def test_unsaved_net_fails(raws, capsys):
+    deck = raws / "other.sp"
     deck.write_text("* title\nXM9 vdd other 0 0 sg13_lv_nmos w=1u l=1u\n")
-    code, figures, err = run_figures(devstress.main, ["lv", "--deck", str(deck), str(CASES / "run.raw")], capsys)
+    code, figures, err = run_figures(devstress.main, ["lv", "--deck", str(deck), str(raws / "run.raw")], capsys)
     assert code == 1 and "other" in err
 
 
