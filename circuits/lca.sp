@@ -48,11 +48,11 @@ XCWP out_p gnd cparasitic c=8f                   ; wire estimate
 XCWN out_n gnd cparasitic c=8f                   ; wire estimate
 
 * Input base level, 0.45 V plus VBE at the pair's density
-XMPR vrep prg vdd vdd sg13_hv_pmos w=390u l=1u ng=39 as=58p ad=58p ps=411.6u pd=411.6u ; 1.3 mA, with the stack's 0.2 mA in XRR
+XMPR vrep prg vdd vdd sg13_hv_pmos w=420u l=1u ng=42 as=63.8p ad=60.9p ps=452.8u pd=432.2u ; 1.3 mA, with the stack's 0.2 mA in XRR; 42:3 against a 100 uA sink
 XMPD prg prg vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=5.8p ad=2.9p ps=41.2u pd=20.6u ; 100 uA
 XMNP npc ibl gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u ; 100 uA
 XMNPC pn ib npc gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=8.7p ad=7.25p ps=49.7u pd=39.6u ; as XMDH
-XRNP prg pn gnd rppd w=1u l=13.3u                 ; 3.5 k holds XMNP's drain near 1.2 V
+XRNP prg pn gnd rppd w=1u l=13.3u                 ; 3.5 k holds XMNPC's drain near 1.2 V
 XQR vrep vrep er gnd npn13G2 Nx=1                ; one stripe of the pair
 XRR er gnd gnd rppd w=4u l=4.35u                 ; 300 ohm at 1.5 mA puts the tail at 0.45 V
 XRBL vrep vbl gnd rppd w=1u l=2u                 ; 600 ohm isolates the replica

@@ -73,3 +73,27 @@ Fix: the hold is released 0.5 us after vdd_dig arrives, through an RC with a dio
 Once the guard's cascode set the reference half-switch's drain, the test-pin error at slow_hot rose from 0.44 to 1.39 of the allowance. The steering switches and the half-switch ran at 100 uA/um with their gates at vdd_dig = 1.08 V, which left the units and the reference half-unit at 0.18 V of drain, in triode, so an 8 mV difference between the half-switch's 1 um finger and the bit switches' 2 um fingers moved every unit by 4 %. The first core had matched only because the half-switch sat at 1.55 V of drain, where its DIBL lifted the reference by about the same amount; that drain was also at the lv rating.
 
 Fix: every steering switch and the half-switch have 2 um fingers at 100 uA a finger (50 uA/um). The units sit above saturation and the error is 0.12 at tt and 0.20 at slow_hot.
+
+## Layout: extraction that never finished
+
+An early DAC array drew its substrate-tap contacts and its via arrays overlapping. Magic's netlist step ran for over 15 minutes on it and was stopped by hand; extraction of the same array without the overlaps takes about 2 s.
+
+Fix: every tap and via array is drawn once, with no overlapping copies.
+
+## Layout: every unit gate floating
+
+The first DAC array placed the poly heads of the unit gates at the wrong x, off the fingers, so no unit gate reached the gate line. The first extraction showed every unit with a gate net of its own, before any simulation.
+
+Fix: the gate heads are placed from the same finger positions as the PCell's fingers, and the array is extracted and matched after every change.
+
+## Decode table sweep slower on the extraction
+
+The weight-pair sweep for the decode table took about 6 CPU minutes on the schematic core and 25.7 minutes, unloaded, on the extracted core, whose coupling capacitors make every operating point and AC solution slower. That is close to the sweep's 30-minute time-out, which a loaded machine would pass.
+
+Fix: the sweep's time-out is 80 minutes, three times the measured run.
+
+## LCA tail 0.39 V at the fast corners after the power-up cascodes
+
+The hv cascode added over the LCA's lv sink of the replica's PMOS reference took that sink's drain from about 1.2 V to 0.6 V, near its diode's. Its current fell by about 5 %, to the 100 uA it was meant to carry, the replica's current with it, and the LCA tail sat at 0.42 V at tt and 0.39 V at fast_cold and fast_hot, under the plan's 0.40 V.
+
+Fix: the replica's PMOS mirror is 42:3 in place of 39:3, which puts the tail back at 0.45 V at tt and 0.42 V at fast_cold.
