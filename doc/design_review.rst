@@ -148,7 +148,7 @@ The plan for the drawn core, the power-up guard, the stability sweep and the run
    * - L3
      - The QAF was centred on the schematic core's estimated input load, and each fF moves the quadrature by 0.37 deg, so the qaf rows could fail on the extraction and the decode table go stale.
      - Serious
-     - The QAF was checked on the extracted core at tt, the driver's input coil re-centred on it (245 pH), and the decode table regenerated through signoff on the extraction (make table).
+     - The QAF was checked on the extracted core at tt (0.01 deg and 0.00 dB from quadrature and balance without a change), the driver's input coil re-centred on it (245 pH, which puts 40 and 45 GHz within 0.2 dB of each other), and the decode table regenerated through signoff on the extraction (make table); a second sweep after the LCA's last change chose the same table.
      - Covered. The qaf rows and every channel row run on the extracted core (see the README's results).
    * - L4
      - A mu sweep from low frequencies puts its minimum at the lowest point by construction, so a rule that the minimum lie inside the sweep fails.
