@@ -45,7 +45,7 @@ Every figure below comes from the CI run of commit a08aebf: `.ci/run` on a clean
 
 The rows from "Largest lv MOS voltage" down are the project's own. The QAF, the driver's input coil and the decode table are centred on the extracted core, so the QAF rows miss on the core's schematic (−2.8° and 0.54 dB), as expected: the schematic lacks the 6 fF of input wiring that the QAF was tuned with. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.23° and 3.72° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.07° at slow_cold) and its gain (row channel_gain_extracted, worst 9.95 dB at slow_hot) at every corner. The model's agreement with the transistors, the logic bench and the controller's flow are not built yet and stand in `signoff/pending`. The planted faults are caught: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row at every corner, and a via left out of the DAC array by LVS.
 
-Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.46 to 0.50 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.4 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 14 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage (the core's reference half-switch, its gate at the vdd_dig level while its source is still low). mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where |S21| is about 2e-4 and mu is 1/|S22| of the lumped output network. The four crossings of `doc/crossed_corners.md` (run once on the schematic) meet every row.
+Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.46 to 0.50 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.4 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 14 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage (the core's reference half-switch, its gate at the vdd_dig level while its source is still low). mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where |S21| is about 2e-4 and mu is 1/|S22| of the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) meet every row.
 
 ## Drawn core
 
