@@ -35,9 +35,10 @@ XMNH nhv nhv gnd gnd sg13_hv_nmos w=24u l=2u ng=4 as=5.22p ad=3.48p ps=37.7u pd=
 * Power-up guard
 * With vdd up and vdd_dig absent, the half-switches are off and ib and pref
 * rise towards vdd. hv cascodes hold the half-switch drains below the lv
-* rating; while vdd_dig is absent nodig turns the cascodes off and pulls
-* the follower's gate and the unit gate line to ground, so no unit surges
-* when vdd_dig arrives.
+* rating, and nodig turns them off while vdd_dig is absent. The hold ndl,
+* set at once by nodig or by a vdd step, pulls the follower's gate and the
+* unit gate line to ground until 0.5 us after vdd_dig arrives, so the loop
+* starts with its switches fully on and no unit surges.
 XMGS ib ncas rsd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u ; cascode over the half-switch
 XMGC pref ncas rcd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u ; as XMGS
 XRCS vdd ncas gnd rhigh w=1u l=29u        ; 40 k, about 12 uA
