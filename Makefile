@@ -1,13 +1,14 @@
 # causeway-beam transmit channel
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 IVERILOG ?= iverilog
 VVP ?= vvp
 RTL_FLAGS := -g2012 -Wall -I rtl
 RTL_SOURCES := rtl/phase_ctrl.sv rtl/phase_table.svh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout picture table test test-python test-rtl signoff check typical times crossed clean
+.PHONY: all setup rtl layout picture table model-table logic flow datasheet test test-python test-rtl signoff check typical times crossed clean
 
 all: rtl layout
 
@@ -40,6 +41,19 @@ picture: build/layout/vsps_core.gds
 table: build/rtl/phase_ctrl_cosim.vvp build/layout/vsps_core.gds
 	$(PYTHON) scripts/gen_phase_table.py
 	$(MAKE) rtl
+
+# Model parameters at tt for the logic bench, from the model bench's block simulations (about 8 CPU minutes)
+model-table: rtl layout
+	signoff sim signoff/txch.toml model --corner tt --out build/model-table
+	cp build/model-table/spec/model/tt/txch_model.tab model/txch_tt.tab
+
+# Logic bench around the model, and the controller's reset test
+logic:
+	sh benches/logic.sh
+
+# Controller through the kit's stock OpenROAD flow into build/flow (about 2.5 minutes)
+flow:
+	sh flow/run.sh
 
 # Own tests
 test: test-python test-rtl

@@ -20,8 +20,8 @@ let k = 0
 while k < 16
   alterparam st = $&k
   reset
-  op
   if k % 4 = 0
+    op
     let vb_s$&k = v(xdut.vb)
     let base_i_s$&k = v(xdut.i_p)
     let base_q_s$&k = v(xdut.q_p)

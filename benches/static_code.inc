@@ -6,6 +6,9 @@
 .param qm3={floor(tab_qm/8)} qm2={floor(tab_qm/4)-2*floor(tab_qm/8)}
 + qm1={floor(tab_qm/2)-2*floor(tab_qm/4)} qm0={tab_qm-2*floor(tab_qm/2)}
 
+* Routes off unless a bench alters them
+.param tab_ri=0 tab_rq=0
+
 * Controller outputs, held through the drivers' output resistance
 Vim3 sim3 0 {im3*vdd_dig}
 Vim2 sim2 0 {im2*vdd_dig}
@@ -17,8 +20,8 @@ Vqm1 sqm1 0 {qm1*vdd_dig}
 Vqm0 sqm0 0 {qm0*vdd_dig}
 Vineg sineg 0 {tab_in*vdd_dig}
 Vqneg sqneg 0 {tab_qn*vdd_dig}
-Vrti srti 0 0
-Vrtq srtq 0 0
+Vrti srti 0 {tab_ri*vdd_dig}
+Vrtq srtq 0 {tab_rq*vdd_dig}
 Rim3 sim3 i_mag3 200
 Rim2 sim2 i_mag2 200
 Rim1 sim1 i_mag1 200

@@ -1,0 +1,22 @@
+#!/bin/sh
+# Controller flow run
+# Takes rtl/phase_ctrl.sv through the stock OpenROAD flow to its final report,
+# then prints the three figures that measure.flow reads from the reports.
+set -eu
+cd "$(dirname "$0")/.."
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+work="$(pwd)/build/flow"
+
+# A fresh start, so that no report of an earlier run is read
+rm -rf "$work"
+mkdir -p "$work"
+start=$(date +%s)
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$(pwd)/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
+  tail -n 20 "$work/flow.log" >&2
+  echo "flow: make finish failed after $(( $(date +%s) - start )) s; log in build/flow/flow.log" >&2
+  exit 1
+fi
+echo "flow: make finish took $(( $(date +%s) - start )) s" >&2
+run="ihp-sg13g2/phase_ctrl/base"
+exec python3 -m measure.flow --reports "$work/reports/$run" --logs "$work/logs/$run"

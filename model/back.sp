@@ -1,0 +1,63 @@
+* Model back end, one core input to the output at each weight
+
+XCH rf_in_p rf_in_n rf_out iref i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
++ i_neg q_neg route_i route_q test vdd vdd_dig 0 qi_p qi_n qq_p qq_n ci_p ci_n cq_p cq_n vb txch_chain
+
+* I at weight w and Q at 15 - w, no inversion
+.param wi=15 wq=0
+.param tab_im={wi} tab_qm={wq} tab_in=0 tab_qn=0
+.include static_code.inc
+
+* Core inputs at the QAF's bias level, 1 V differential on the I path first
+Eip eip 0 vb 0 1
+Ein ein 0 vb 0 1
+Eqp eqp 0 vb 0 1
+Eqn eqn 0 vb 0 1
+Vaip ci_p eip dc 0 ac 0.5
+Vain ci_n ein dc 0 ac 0.5 180
+Vaqp cq_p eqp dc 0 ac 0
+Vaqn cq_n eqn dc 0 ac 0 180
+
+* Source idle, output loaded
+Rinp rf_in_p 0 50
+Rinn rf_in_n 0 50
+Rload rf_out 0 50
+
+* Each weight pair gives g of I at w and of Q at 15 - w, then the test-pin
+* current of each path with its route on, from one parse of the netlist.
+.control
+set colsi = ( )
+set colsq = ( )
+save rf_out vtp#branch
+let w = 0
+while w < 16
+  let other = 15 - w
+  alterparam wi = $&w
+  alterparam wq = $&other
+  reset
+  alter @vaip[acmag] = 0.5
+  alter @vain[acmag] = 0.5
+  alter @vaqp[acmag] = 0
+  alter @vaqn[acmag] = 0
+  ac lin 19 38e9 47e9
+  set colsi = ( $colsi {$curplot}.v(rf_out) )
+  alter @vaip[acmag] = 0
+  alter @vain[acmag] = 0
+  alter @vaqp[acmag] = 0.5
+  alter @vaqn[acmag] = 0.5
+  ac lin 19 38e9 47e9
+  set colsq = ( {$curplot}.v(rf_out) $colsq )
+  alter vrti dc = VDD_DIG
+  op
+  let pin_ua = -i(vtp) * 1e6
+  echo pin_current 0 $&w $&pin_ua
+  alter vrti dc = 0
+  alter vrtq dc = VDD_DIG
+  op
+  let pin_ua = -i(vtp) * 1e6
+  echo pin_current 1 $&other $&pin_ua
+  alter vrtq dc = 0
+  let w = w + 1
+end
+wrdata back.txt $colsi $colsq
+.endc
