@@ -8,7 +8,7 @@ RTL_FLAGS := -g2012 -Wall -I rtl
 RTL_SOURCES := rtl/phase_ctrl.sv rtl/phase_table.svh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout picture table model-table logic flow datasheet test test-python test-rtl signoff check typical times crossed clean
+.PHONY: all setup rtl layout picture table compression model-table logic flow datasheet test test-python test-rtl signoff check typical times crossed clean
 
 all: rtl layout
 
@@ -42,10 +42,16 @@ table: build/rtl/phase_ctrl_cosim.vvp build/layout/vsps_core.gds
 	$(PYTHON) scripts/gen_phase_table.py
 	$(MAKE) rtl
 
-# Model parameters at tt for the logic bench, from the model bench's block simulations (about 8 CPU minutes)
-model-table: rtl layout
+# Compression curve at tt for the model, on the extracted core (about 6 CPU minutes)
+compression: rtl layout
+	signoff sim tools/compression.toml compression --corner tt --out build/compression
+
+# Model parameters at tt for the logic bench and the datasheet: the model bench's
+# block simulations, then the compression curve (about 13 CPU minutes)
+model-table: rtl layout compression
 	signoff sim signoff/txch.toml model --corner tt --out build/model-table
-	cp build/model-table/spec/model/tt/txch_model.tab model/txch_tt.tab
+	cat build/model-table/spec/model/tt/txch_model.tab \
+	  build/compression/spec/compression/tt/compression.tab > model/txch_tt.tab
 
 # Logic bench around the model, and the controller's reset test
 logic:
@@ -54,6 +60,10 @@ logic:
 # Controller through the kit's stock OpenROAD flow into build/flow (about 2.5 minutes)
 flow:
 	sh flow/run.sh
+
+# Datasheet plots from a whole run's spec folder, e.g. RUN=build/signoff/txch/spec NAME="CI run of commit abc1234"
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py --spec $(RUN) --run-name "$(NAME)" --out doc
 
 # Own tests
 test: test-python test-rtl

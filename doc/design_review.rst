@@ -28,8 +28,8 @@ First review
    * - R3
      - A cell at weight 0 or 15 changes the QAF load, so a model whose front end ignores the state disagrees with the transistors by up to 5 degrees.
      - Serious
-     - The model takes its front end for each state with that state's load.
-     - Open: the model and its bench are not built yet.
+     - The model takes its front end for each state with that state's load, from a chain of the LCA and QAF loaded by the core and driver in that state.
+     - Covered. The model bench builds the model's tables at every corner and compares the model with the whole channel at 40, 42.5 and 45 GHz (row model_phase_agreement, at most 3 degrees); the largest difference is under 0.31 degrees at every corner in the CI run named in the README.
    * - R4
      - Base levels from a 100 uA replica read 115 mV low and starve the tails.
      - Serious
@@ -39,7 +39,7 @@ First review
      - Routes cleared only on a clock edge leave a tail tied to the test pin when the tester stops the clock and drops test_mode.
      - Serious
      - Each route output is its register ANDed with test_mode.
-     - Covered in part. The RTL self-check drops test_mode with the clock stopped, and the testpin bench does the same after step 31 and prints the pin current and the tails that follow. The specification's logic bench is open.
+     - Covered. The RTL self-check and the logic bench drop test_mode with the clock stopped, in a Q step and in an I step, and the logic bench checks that the model's pin current falls to zero; the testpin bench does the same on transistors after step 31 and prints the pin current and the tails that follow.
    * - R6
      - An uncascoded short PMOS mirror moves the block references by more than the push budget allows.
      - Serious
@@ -160,3 +160,9 @@ The plan for the drawn core, the power-up guard, the stability sweep and the run
      - Serious
      - The main transient caps its step at 2 ps only around the carrier bursts (phases within 0.17 deg of the old setting at tt), and each time-out is set from a loaded CI run on the extracted core.
      - Covered. The README's run-time table comes from that run.
+
+Checked and found sound in that review, and now run:
+
+- The model's product of front and back end is exact when each back-end gain is taken with the other core input held, because the kit's HBT cards have a constant transit time. The back-end chain drives each core input from an ideal source at the QAF's bias level with the other input held, and the model bench checks the SV model against the tables' own vector sum within 0.01 degrees before it compares with the channel.
+- A one-LSB slip in the larger magnitude of a decode-table entry moves its state by only 0.1 to 0.8 degrees, which no row would fail on. The logic bench's planted fault (decoder_entry) therefore clears the I inversion of state 6, which moves that state by about 89 degrees against the bench's tolerance of half a step, and the logic bench catches it.
+- The model bench wires its block chains in ``model/chain.sp``, apart from ``circuits/txch.sp``, so the planted I/Q exchange at the channel's top level (iq_exchange) leaves the model's tables as they were and moves every state off the diagonals in the channel, and the agreement row catches it at every corner.

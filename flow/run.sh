@@ -1,7 +1,5 @@
 #!/bin/sh
 # Controller flow run
-# Takes rtl/phase_ctrl.sv through the stock OpenROAD flow to its final report,
-# then prints the three figures that measure.flow reads from the reports.
 set -eu
 cd "$(dirname "$0")/.."
 : "${FLOW_HOME:?FLOW_HOME is not set}"

@@ -3,8 +3,9 @@
 The model bench writes four results in its run folder:
 
     front.txt    wrdata of T_I and T_Q for each of the 16 states (32 complex vectors)
-    back.txt     wrdata of g for path I at weights 0..15, then path Q (32 complex vectors)
-    back.log     also holds 'pin_current PATH WEIGHT UA' lines from DC runs with a route on
+    back_0.txt   wrdata of g for path I at weights 0..7, then path Q at 8..15 (16 complex vectors)
+    back_1.txt   the same for path I at 8..15 and path Q at 0..7
+    back_*.log   also hold 'pin_current PATH WEIGHT UA' lines from DC runs with a route on
     channel.txt  wrdata of v(rf_out) of the whole channel in each state (16 vectors)
 
 All three sweeps share one frequency grid. A volt of source gives T in volts at
@@ -42,11 +43,22 @@ def read_front(path):
     return _grid(scale, path), front
 
 
-def read_back(path):
-    """g[p, w, f] of two paths and 16 weights, with the frequencies."""
-    scale, vectors = read_wrdata(path, _names(2 * WEIGHTS))
-    back = np.array([vectors[name] for name in _names(2 * WEIGHTS)]).reshape(2, WEIGHTS, -1)
-    return _grid(scale, path), back
+def read_back(low_path, high_path):
+    """g[p, w, f] of two paths and 16 weights from the two halves, with the frequencies.
+
+    The low half holds I at weights 0..7 and Q at 8..15, the high half I at 8..15 and Q at 0..7.
+    """
+    half = WEIGHTS // 2
+    low_scale, low = read_wrdata(low_path, _names(WEIGHTS))
+    high_scale, high = read_wrdata(high_path, _names(WEIGHTS))
+    scale = same_grid(_grid(low_scale, low_path), _grid(high_scale, high_path))
+    back = np.empty((2, WEIGHTS, scale.size), dtype=complex)
+    for index in range(half):
+        back[0, index] = low[f"v{index}"]
+        back[0, half + index] = high[f"v{index}"]
+        back[1, half + index] = low[f"v{half + index}"]
+        back[1, index] = high[f"v{half + index}"]
+    return scale, back
 
 
 def read_channel(path):

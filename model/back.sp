@@ -25,12 +25,13 @@ Rload rf_out 0 50
 
 * Each weight pair gives g of I at w and of Q at 15 - w, then the test-pin
 * current of each path with its route on, from one parse of the netlist.
+* The bench runs the weights in two decks side by side.
 .control
 set colsi = ( )
 set colsq = ( )
 save rf_out vtp#branch
-let w = 0
-while w < 16
+let w = WFIRST
+while w < WSTOP
   let other = 15 - w
   alterparam wi = $&w
   alterparam wq = $&other
@@ -59,5 +60,5 @@ while w < 16
   alter vrtq dc = 0
   let w = w + 1
 end
-wrdata back.txt $colsi $colsq
+wrdata BACK_TXT $colsi $colsq
 .endc

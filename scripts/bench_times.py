@@ -6,11 +6,11 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Seconds from the deck's writing to the log's last change; None where either is missing."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.exists() or not log.exists():
-        return None
-    return log.stat().st_mtime - deck.stat().st_mtime
+    """Seconds from the deck's (or command's) writing to its log's last change; None where either is missing."""
+    for start, log in ((folder / "run.sp", folder / "run.log"), (folder / "command.log.cmd", folder / "command.log")):
+        if start.exists() and log.exists():
+            return log.stat().st_mtime - start.stat().st_mtime
+    return None
 
 
 def main(argv=None):

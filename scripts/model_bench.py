@@ -13,7 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import model  # noqa: E402
 from measure.testpin import read_phase_table  # noqa: E402
 
-DECKS = ("front", "back", "channel")
+# Deck name, template and its placeholders; the decks run side by side, one thread each
+DECKS = (
+    ("front", "front", {}),
+    ("back_0", "back", {"WFIRST": "0", "WSTOP": "8", "BACK_TXT": "back_0.txt"}),
+    ("back_1", "back", {"WFIRST": "8", "WSTOP": "16", "BACK_TXT": "back_1.txt"}),
+    ("channel", "channel", {}),
+)
 FSTART_GHZ = 38.0
 FSTEP_GHZ = 0.5
 FCOUNT = 19
@@ -28,11 +34,11 @@ def say(text):
     print(f"model_bench: {text}", file=sys.stderr, flush=True)
 
 
-def write_deck(name, root, folder, header, netlist, vdd_dig):
+def write_deck(name, template, fields, root, folder, header, netlist):
     """Put the signoff header, the cells and the chain ahead of a deck's body."""
-    title, *body = (root / "model" / f"{name}.sp").read_text().splitlines()
+    title, *body = (root / "model" / f"{template}.sp").read_text().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
-    if name != "channel":
+    if template != "channel":
         lines += [f".include {root}/model/chain.sp", f".include {root}/benches/supplies.inc"]
     for line in body:
         if line.startswith(".include "):
@@ -44,26 +50,34 @@ def write_deck(name, root, folder, header, netlist, vdd_dig):
             else:
                 target = str(root / "benches" / target)
             line = f".include {target}"
-        lines.append(line.replace("VDD_DIG", vdd_dig))
+        for key, value in fields.items():
+            line = line.replace(key, value)
+        lines.append(line)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     return deck
 
 
-def run_ngspice(deck, folder):
-    """Run one deck in batch mode; any error voids the bench."""
-    log = folder / f"{deck.stem}.log"
-    notes = folder / f"{deck.stem}.err"
-    say(f"simulating {deck.name}")
+def start_ngspice(deck, folder):
+    """Start one deck in batch mode, its stdout and stderr in files of their own."""
     # Keep stderr apart, because its notes land inside echoed lines
-    with log.open("w") as out, notes.open("w") as err:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    say(f"simulating {deck.name}")
+    with (folder / f"{deck.stem}.log").open("w") as out, (folder / f"{deck.stem}.err").open("w") as err:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+
+
+def finish_ngspice(deck, folder, process):
+    """Wait for one deck; any error voids the bench."""
+    log = folder / f"{deck.stem}.log"
+    returncode = process.wait()
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
-    for line in text.splitlines() + notes.read_text(errors="replace").splitlines():
+    if returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck.name} (exit {returncode}); see {log}")
+    for line in text.splitlines() + (folder / f"{deck.stem}.err").read_text(errors="replace").splitlines():
+        # A singular-matrix warning while gmin stepping is not an error; the op carries on
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered:
+        if (lowered.startswith("error") or "fatal" in lowered or "aborted" in lowered
+                or "interrupted" in lowered or "no convergence" in lowered):
             raise RuntimeError(f"ngspice reported on {deck.name}: {line.strip()[:100]}")
     return text
 
@@ -102,14 +116,23 @@ def bench():
     entries = read_phase_table(root / "rtl" / "phase_table.svh")
 
     # Simulate the block chains and the channel
+    runs = []
+    for name, template, fields in DECKS:
+        fields = {**fields, "VDD_DIG": vdd_dig}
+        deck = write_deck(name, template, fields, root, folder, header, netlist)
+        runs.append((name, deck, start_ngspice(deck, folder)))
     logs = {}
-    for name in DECKS:
-        deck = write_deck(name, root, folder, header, netlist, vdd_dig)
-        logs[name] = run_ngspice(deck, folder)
+    try:
+        for name, deck, process in runs:
+            logs[name] = finish_ngspice(deck, folder, process)
+    finally:
+        for _, _, process in runs:
+            if process.poll() is None:
+                process.kill()
     front_grid, front = model.read_front(folder / "front.txt")
-    back_grid, back = model.read_back(folder / "back.txt")
+    back_grid, back = model.read_back(folder / "back_0.txt", folder / "back_1.txt")
     channel_grid, channel = model.read_channel(folder / "channel.txt")
-    pins = model.read_pins(logs["back"], "back.log")
+    pins = model.read_pins(logs["back_0"] + logs["back_1"], "back_0.log and back_1.log")
     freqs = model.same_grid(front_grid, back_grid, channel_grid)
     wanted = FSTART_GHZ + FSTEP_GHZ * np.arange(FCOUNT)
     if freqs.shape != wanted.shape or not np.allclose(freqs / 1e9, wanted, rtol=0.0, atol=1e-6):

@@ -189,3 +189,21 @@ def test_sv_model_applies_the_large_signal_ratio(tmp_path):
     # Halfway from 1 to j in amplitude: 0.5 + 0.5j, -3.01 dB and +45 deg in every state
     np.testing.assert_allclose(gain_large - gain_small, 20.0 * np.log10(np.sqrt(0.5)), atol=1e-6)
     np.testing.assert_allclose(np.mod(phase_large - phase_small, 360.0), 45.0, atol=1e-6)
+
+
+def test_read_back_assembles_the_two_halves(tmp_path):
+    # Vector n of the low half is 100 + n, of the high half 200 + n, so each lands where its path and weight say
+    for name, base in (("low.txt", 100.0), ("high.txt", 200.0)):
+        rows = [" ".join([f"{f:e}"] + [f"{base + n} {-(base + n)}" for n in range(16)]) for f in FREQS]
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+    _, back = model.read_back(tmp_path / "low.txt", tmp_path / "high.txt")
+    assert back[0, 3, 0] == 103 - 103j and back[0, 11, 1] == 203 - 203j
+    assert back[1, 12, 0] == 112 - 112j and back[1, 4, 0] == 212 - 212j
+
+
+def test_read_back_rejects_halves_on_different_grids(tmp_path):
+    for name, top in (("low.txt", 45e9), ("high.txt", 46e9)):
+        rows = [" ".join([f"{f:e}"] + ["1.0 0.0"] * 16) for f in (40e9, top)]
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        model.read_back(tmp_path / "low.txt", tmp_path / "high.txt")

@@ -64,11 +64,40 @@ In the CI run of commit a08aebf the core is 95.0 × 128.6 µm (12,217 µm², sig
 | itn, qtn (null tails) | 36.7, 37.0 |
 | ngate (unit gates, wiring only) | 98.8 |
 
+## Model
+
+`model/txch_model.sv` is a real-number SystemVerilog model of the channel for chip simulations. It follows the controller's outputs and gives the channel's transducer gain and insertion phase, from a 100 Ω differential source into 50 Ω, at any frequency of its table, and in test mode the current into the test pin. For state k it computes
+
+S21(k, f) = T_I(k, f) · g_I(|w_I|, f) · s_I + T_Q(k, f) · g_Q(|w_Q|, f) · s_Q
+
+where T is the front end (LCA and QAF) from the source to one core input with the core's load of state k, g is the back end (core and driver) from that input to rf_out at the DAC weight w, and s is −1 where the quad is inverted. Neither T nor g is taken as linear in the weight: both are complex tables over frequency.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| i_mag, q_mag, i_neg, q_neg, route_i, route_q | in | The controller's outputs |
+| freq_ghz | in (real) | Carrier frequency, within the table's 38 to 47 GHz; outside it the end values hold |
+| source_v | in (real) | Source amplitude in volts; 0 gives the small-signal response |
+| gain_db | out (real) | Transducer gain |
+| phase_deg | out (real) | Insertion phase of rf_out against the source, in (−180°, 180°] |
+| pin_ua | out (real) | Test-pin current, 0 unless a route is on |
+
+The table's path is the parameter TABLE or the plusarg `+model=`, and the model stops with `$fatal` on a table that is missing, incomplete or garbled. Between frequency points it interpolates linearly. Outputs follow the inputs with no delay. A state whose weights match no characterised state takes the front end of the nearest one.
+
+The model bench (`model` in `signoff/txch.toml`, `scripts/model_bench.py`) makes the table at each corner from block simulations with the netlists that signoff supplies, the core extracted. The front-end chain runs the 16 states from the source to the core's inputs, with the core and driver as the load. The back-end chain drives each core input from an ideal source at the QAF's bias level, with the other input held, for each weight w on one path and 15 − w on the other; the same runs give the test-pin current of every weight with its route on. The chains are wired in `model/chain.sp`, apart from `circuits/txch.sp`, so that a wiring fault in the channel shows as a disagreement. The bench then runs the model with the controller in Icarus, checks it against the tables' own vector sum (within 0.01° and 0.001 dB), simulates the whole channel in every state, and prints the largest phase difference at 40, 42.5 and 45 GHz (phase_agree_deg, row model_phase_agreement) and the largest gain difference (gain_agree_db). `make model-table` runs the same bench at tt and keeps its table as `model/txch_tt.tab`, the table that the logic bench reads.
+
+## Logic bench and reset test
+
+The logic bench (`make logic`, or the bench `logic` of the channel's sign-off) joins the controller to the model in Icarus, with the tt table. In mission mode it clocks the 16 codes at 200 MHz and reads the model at 40, 42.5 and 45 GHz after each edge. Each state's phase must lie within ±11.25° of k × 22.5° from state 0, which is half a step, so every state stays nearer its own phase than either neighbour's. It is compared with the ideal step and not with the decode table, so a wrong table entry fails. Each state's gain must lie within ±1.5 dB of the mean of the 16 states at that frequency, the specification's RMS gain error limit held by every state. In test mode, at 40 MHz, the bench checks that nothing moves before edge 1, that step s holds from edge s+1 to just before edge s+2, that each step's pin current is the decode table's magnitude times 200 µA within the specification's allowance (5 % of nominal or 30 µA, whichever is larger), and that dropping test_mode frees the pin with the clock stopped. It prints each failed check and ends with bench_failures. The reset test counts the output bits still unknown before any edge, while reset is held with the clock running, and after release, with test_mode low and then high (reset_unknown_bits).
+
+## Controller flow
+
+`make flow` takes the controller through the kit's stock OpenROAD-flow-scripts flow (under `FLOW_HOME`, platform ihp-sg13g2) into `build/flow/` in about 2.5 minutes, and signoff runs the same script as its `flow` bench. Yosys reads `rtl/phase_ctrl.sv` through its slang front end, because plain read_verilog cannot read the packed decode table. You find the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`: a 200 MHz clock on clk with 0.1 ns uncertainty, a fifth of the period of input and output delay, 20 fF on each output, and a derate of 0.95 early and 1.05 late. The flow times and repairs the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners together, with a hold margin of 0.1 ns, at most 8 sinks per clock buffer, routing tracks on the cells' grid and filler cells without decaps. After the final report, `flow/corner_slack.tcl` writes the worst slack at each corner, and `measure/flow.py` takes the worst over both and checks it against the flow's own metrics. The script fails when the flow fails or a report or figure is missing, and it stops before `make lvs`, which fails as installed.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges the benches against the locked limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows and parts listed in `signoff/pending`, which CI prints.
 
-It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with its Python module, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
+It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with its Python module, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD, Yosys (with its built-in slang front end) and OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) for the controller's flow.
 
 ## Use
 
@@ -79,7 +108,7 @@ make typical
 make check
 ```
 
-`make check` installs the Python packages, builds the controller for ngspice and the decode table for the benches, draws the core (`make layout`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, and `vsps_core.toml`, the drawn core's DRC, LVS and its own rows. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`.
+`make check` installs the Python packages, builds the controller for ngspice and the decode table for the benches, draws the core (`make layout`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, and `vsps_core.toml`, the drawn core's DRC, LVS and its own rows. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`. `make logic` runs the logic bench and the reset test, and `make flow` the controller's flow. `make model-table` rebuilds `model/txch_tt.tab` from the model bench and the compression curve at tt (`make compression`, about 13 CPU minutes in all). `make datasheet RUN=DIR NAME="..."` redraws the datasheet's plots from a whole run's spec folder (for CI, build/signoff/txch/spec), and `python3 scripts/model_sweep.py` prints the states' output 1 dB points from the model. The datasheet is `doc/datasheet.md`.
 
 ## Ports
 
@@ -121,12 +150,14 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 | circuits/ | One hand-written subcircuit a block: bias, lca, qaf, vsps_core (the drawn part of the phase shifter), vsps_bias (its support circuits and power-up guard), driver; the coil and balun models; txch, which joins them |
 | layout/ | vsps_core.py, the klayout.db script that draws the core (`make layout`, into build/layout/) |
 | rtl/ | The controller, its decode table and the wrapper that ngspice's d_cosim runs |
-| benches/ | Plain ngspice decks, one for each row of the specification, and the fixture they share |
-| measure/ | Measurement code of the benches (phase and gain errors, S-parameters and mu, phase from a transient, test-pin currents) |
-| scripts/ | The decode table generator and its SPICE writer, the run-time table, the core's picture and the crossed-corner configuration |
+| model/ | The real-number model, its tt table, the block chains and decks of the model bench, and the Icarus top that runs the model over the states |
+| flow/ | The controller's OpenROAD-flow-scripts configuration, constraints and run script |
+| benches/ | Plain ngspice decks, one for each row of the specification, the fixture they share, the compression deck, and the logic bench and reset test with their run script |
+| measure/ | Measurement code of the benches (phase and gain errors, S-parameters and mu, phase from a transient, test-pin currents, device stress, loop gain, compression, the model's tables and agreement, the flow's reports) |
+| scripts/ | The decode table generator and its SPICE writer, the model bench, the model's compression sweep, the datasheet's plots, the run-time table, the core's picture and the crossed-corner configuration |
 | signoff/ | The configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | Python tests of the measurement code and the generator, the RTL self-check, planted faults and test inputs |
-| doc/ | The design review table, the design failures met so far, the crossed-corner results and the core's picture |
+| doc/ | The datasheet with its plots, the design review table, the design failures met so far, the crossed-corner results and the core's picture |
 
 ## Run time
 

@@ -97,3 +97,39 @@ Fix: the sweep's time-out is 80 minutes, three times the measured run.
 The hv cascode added over the LCA's lv sink of the replica's PMOS reference took that sink's drain from about 1.2 V to 0.6 V, near its diode's. Its current fell by about 5 %, to the 100 uA it was meant to carry, the replica's current with it, and the LCA tail sat at 0.42 V at tt and 0.39 V at fast_cold and fast_hot, under the plan's 0.40 V.
 
 Fix: the replica's PMOS mirror is 42:3 in place of 39:3, which puts the tail back at 0.45 V at tt and 0.42 V at fast_cold.
+
+## Model read no table under Icarus
+
+The first model chose its table lines with a `case` on the line's first word. Icarus 13 compiles a case on a string wrongly, so no line matched and every table, good or bad, ended in the model's "incomplete" stop. The same model gave a test-pin current of 0 in every step, because Icarus misreads `$isunknown` of a concatenation.
+
+Fix: the words go through an `if` chain, and the controller outputs are copied into one vector before `$isunknown`.
+
+## Garbled table line read as a good one
+
+Icarus's `%d` accepts `x` and `z`, so a table line with `x` in place of a path number scanned as five fields, failed none of the range checks, and was dropped without a word. The table's counts still came out complete because the count did not know which entry a line filled.
+
+Fix: every integer field is checked for unknown bits, and a repeated entry stops the read, so a dropped or misplaced line cannot hide.
+
+## ngspice notes inside the model bench's pin lines
+
+The model bench's DC runs echo one `pin_current` line each. With ngspice's stdout and stderr in one log, a gmin-stepping note landed in the middle of an echoed line, and the bench stopped on a garbled line.
+
+Fix: the bench keeps ngspice's stderr in a file of its own and reads both for errors.
+
+## Model bench twice as long as needed
+
+The first decks ran `op` before each `ac`, but ngspice solves the operating point again for every AC analysis, with gmin stepping each time on this circuit (about 3 s). The first bench took 9.7 minutes at tt, unloaded.
+
+Fix: no `op` ahead of an `ac`, one parse of the netlist for each weight pair in the back end (both paths and both test-pin currents), and the ac bench solves its own `op` only in the four states whose levels it prints. The model bench takes 6.3 minutes at tt, unloaded.
+
+## Controller flow could not read the decode table
+
+Yosys's plain `read_verilog -sv` stops with a syntax error on the decode table's typed, packed localparam with an assignment pattern.
+
+Fix: the flow reads the RTL through Yosys's built-in slang front end (`SYNTH_HDL_FRONTEND = slang`).
+
+## Model bench stopped on a gmin-stepping warning
+
+The first CI run of the model bench stopped at slow_hot, because the bench took ngspice's "Warning: singular matrix: check node xdut.vb" for an error. ngspice prints it during gmin stepping and then converges; the same deck's results were complete, and the model agreed within 0.30 degrees there.
+
+Fix: the bench stops on ngspice's errors, aborts, interruptions and failed convergence, and no longer on that warning. Its result files are still read in full.
