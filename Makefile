@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 IVERILOG ?= iverilog
 VVP ?= vvp
-RTL_FLAGS := -g2012 -Wall -I rtl
+RTL_FLAGS := -g2012 -Wall -I rtl -I benches
 RTL_SOURCES := rtl/phase_ctrl.sv rtl/phase_table.svh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -71,7 +71,7 @@ test: test-python test-rtl
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-build/rtl/tb_phase_ctrl.vvp: tests/rtl/tb_phase_ctrl.sv $(RTL_SOURCES)
+build/rtl/tb_phase_ctrl.vvp: tests/rtl/tb_phase_ctrl.sv benches/phase_table_text.svh $(RTL_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -s tb_phase_ctrl -o $@ tests/rtl/tb_phase_ctrl.sv rtl/phase_ctrl.sv
 

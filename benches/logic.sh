@@ -1,7 +1,7 @@
 #!/bin/sh
 # Logic bench and reset test
 out="${SIGNOFF_DIR:-build/logic}"
-flags="-g2012 -Wall -I rtl"
+flags="-g2012 -Wall -I rtl -I benches"
 mkdir -p "$out" || exit 1
 
 # Compile both benches

@@ -71,52 +71,7 @@ module logic_tb;
     $display("FAIL %s", text);
   endtask
 
-  function automatic bit has_text(input string line, input string text);
-    for (int i = 0; i + text.len() <= line.len(); i++)
-      if (line.substr(i, i + text.len() - 1) == text) return 1'b1;
-    return 1'b0;
-  endfunction
-
-  // Read the decode table as text, so that the expected values share nothing with the RTL's selects
-  task automatic read_table(input string path);
-    int    fd;
-    int    states;
-    int    fields;
-    int    i_m;
-    int    q_m;
-    int    i_n;
-    int    q_n;
-    string line;
-    string form;
-    string comma;
-    checks++;
-    fd = $fopen(path, "r");
-    if (fd == 0) begin
-      fail($sformatf("cannot open the decode table %s", path));
-      return;
-    end
-    states = 0;
-    while ($fgets(line, fd) != 0) begin
-      if (!has_text(line, "// state")) continue;
-      while (line.len() > 0 && has_text(line.substr(line.len() - 1, line.len() - 1), "\n"))
-        line = line.substr(0, line.len() - 2);
-      fields = $sscanf(line, " '{4'd%d, 4'd%d, 1'b%d, 1'b%d}", i_m, q_m, i_n, q_n);
-      comma = (states < 15) ? "," : "";
-      form = $sformatf("  '{4'd%0d, 4'd%0d, 1'b%0d, 1'b%0d}%s  // state %0d",
-                       i_m, q_m, i_n, q_n, comma, states);
-      if (fields != 4 || line != form || states > 15 || i_m > 15 || q_m > 15 || i_n > 1 || q_n > 1) begin
-        fail($sformatf("decode table line not in the form of state %0d: %s", states, line));
-      end else begin
-        want_i_mag[states] = 4'(i_m);
-        want_q_mag[states] = 4'(q_m);
-        want_i_neg[states] = 1'(i_n);
-        want_q_neg[states] = 1'(q_n);
-      end
-      states++;
-    end
-    $fclose(fd);
-    if (states != 16) fail($sformatf("decode table has %0d state lines, not 16", states));
-  endtask
+  `include "phase_table_text.svh"
 
   // Copy the outputs first, because Icarus misreads $isunknown of a concatenation
   task automatic expect_known(input string what);
@@ -163,13 +118,16 @@ module logic_tb;
     logic [11:0] held;
     string table_path;
     string model_path;
+    int    problems;
 
     $timeformat(-9, 1, " ns", 0);
     if (!$value$plusargs("table=%s", table_path)) table_path = "rtl/phase_table.svh";
     // The model reads +model= itself
     if (!$value$plusargs("model=%s", model_path)) model_path = "model/txch_tt.tab";
     $display("logic_tb: decode table %s, model table %s", table_path, model_path);
-    read_table(table_path);
+    checks++;
+    read_phase_table(table_path, problems);
+    failures += problems;
 
     // Reset before any clock edge; rst_n starts unknown, so the flops see its fall
     #0.5 rst_n = 1'b0;

@@ -21,6 +21,17 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
+def read_text(path):
+    """A file's text; a missing or unreadable file raises ValueError naming it."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot be read ({error})") from None
+
+
 def data_path(name):
     """Resolve a data file name against $SIGNOFF_DIR."""
     path = Path(name)

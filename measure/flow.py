@@ -33,18 +33,10 @@ AGREE_NS = 1e-3
 UNTIMED_NS = 1e3
 
 
-def _text(path):
-    """Text of a report, or a one-line error."""
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-
-
 def _metrics(path):
     """Metrics of one flow step as a dict."""
     try:
-        data = json.loads(_text(path))
+        data = json.loads(cli.read_text(path))
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
     if not isinstance(data, dict):
@@ -113,7 +105,7 @@ def _main(argv):
 
     # Worst slack over the corners, checked against the final metrics
     slack_path = reports / "6_corner_slack.rpt"
-    slack = worst(corner_slack(_text(slack_path), args.corners, slack_path), args.corners)
+    slack = worst(corner_slack(cli.read_text(slack_path), args.corners, slack_path), args.corners)
     final_path = logs / "6_report.json"
     final = _metrics(final_path)
     for check, (value, corner) in slack.items():
@@ -128,7 +120,7 @@ def _main(argv):
     if violations != int(violations) or violations < 0:
         raise ValueError(f"{route_path}: {METRIC_DRC} is not a count: {violations:g}")
     drc_path = reports / "5_route_drc.rpt"
-    listed = drc_count(_text(drc_path))
+    listed = drc_count(cli.read_text(drc_path))
     if listed != violations:
         raise ValueError(f"{drc_path}: lists {listed} violations, {METRIC_DRC} says {violations:g}")
 

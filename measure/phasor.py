@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.cli import read_text
+
 SCALE_RTOL = 1e-9
 
 
@@ -69,12 +71,7 @@ def read_wrdata(path, names, complex_=True):
     kind = "complex" if complex_ else "real"
 
     # Read the lines
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
     lines = text.splitlines()
     while lines and not lines[-1].strip():
         lines.pop()

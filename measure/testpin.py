@@ -57,15 +57,18 @@ ENTRY = re.compile(r"\s*'\{\s*4'd(\d+)\s*,\s*4'd(\d+)\s*,\s*1'b([01])\s*,\s*1'b(
                    r"\s*,?\s*//\s*state\s+(\d+)\s*")
 
 
+def read_testpin(path):
+    """Time and test-pin current of the testpin bench's wrdata file."""
+    t, vectors = read_wrdata(path, ["itest"], complex_=False)
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{path}: time is not increasing")
+    return t, vectors["itest"]
+
+
 def read_phase_table(path):
     """Decode table as 16 TableEntry rows in state order."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
+    lines = cli.read_text(path).splitlines()
 
     # Parse the state lines
     entries = []
@@ -174,10 +177,7 @@ def _main(argv):
 
     # Read the inputs
     table = read_phase_table(args.table)
-    t, vectors = read_wrdata(cli.data_path(args.file), ["itest"], complex_=False)
-    current = vectors["itest"]
-    if np.any(np.diff(t) < 0):
-        raise ValueError(f"{args.file}: time is not increasing")
+    t, current = read_testpin(cli.data_path(args.file))
     exit_window = parse_pair(args.exit_window) if args.exit_window else None
 
     # Compare each step with its nominal

@@ -18,13 +18,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from measure import cli  # noqa: E402
 from measure.model import read_channel  # noqa: E402
-from measure.phasor import read_wrdata  # noqa: E402
 from measure.states import (BAND, STATES, STEP_DEG, phase_errors,  # noqa: E402
                             rms_gain_error_per_point, rms_phase_error_per_point,
                             transducer_gain_db)
 from measure.testpin import (FULL_SCALE, FULL_SCALE_SHARE, NOMINAL_SHARE,  # noqa: E402
                              UNIT_CURRENT, allowance, nominal_currents, read_phase_table,
-                             sample_steps)
+                             read_testpin, sample_steps)
 
 PROG = "datasheet_plots"
 SIZE = (9.0, 5.0)
@@ -90,12 +89,7 @@ def read_config(path):
 def read_values(path):
     """Rows of values.csv as {(row, where): (value, netlist)}."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
+    lines = cli.read_text(path).splitlines()
     if not lines or tuple(lines[0].strip().split(",")) != VALUE_COLUMNS:
         raise ValueError(f"{path}: first line is not {','.join(VALUE_COLUMNS)}")
     values = {}
@@ -114,12 +108,7 @@ def read_values(path):
 def core_netlist(folder):
     """'extracted' or 'schematic': the core that a run simulated, from its cells.spice."""
     path = Path(folder) / "cells.spice"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot be read ({error})") from None
+    text = cli.read_text(path)
     if not CORE_SUBCKT.search(text):
         raise ValueError(f"{path}: no subcircuit vsps_core")
     return "extracted" if CORE_EXTRACTED.search(text) else "schematic"
@@ -149,14 +138,12 @@ def read_corner_channel(path):
     return freqs, vout
 
 
-def read_testpin(path, timing):
+def step_currents(path, timing):
     """Pin current of the 32 steps in step order (2 * code + channel), A."""
     period, first_edge, before = timing
-    t, vectors = read_wrdata(path, ["itest"], complex_=False)
-    if np.any(np.diff(t) <= 0):
-        raise ValueError(f"{path}: time does not rise")
+    t, current = read_testpin(path)
     try:
-        return sample_steps(t, vectors["itest"], period, first_edge, before).reshape(-1)
+        return sample_steps(t, current, period, first_edge, before).reshape(-1)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
 
@@ -349,7 +336,7 @@ def run(argv=None):
     for corner in corners:
         path = spec / "testpin" / corner / "testpin.txt"
         say(f"reading {path}")
-        errors[corner], allowed = step_errors_ua(read_testpin(path, timing), table)
+        errors[corner], allowed = step_errors_ua(step_currents(path, timing), table)
         cores[path.parent] = core_netlist(path.parent)
         ratios = np.abs(errors[corner]) / allowed
         worst = int(np.argmax(ratios))

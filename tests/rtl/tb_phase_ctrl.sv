@@ -26,57 +26,7 @@ module tb_phase_ctrl;
 
   phase_ctrl dut (.*);
 
-  function automatic bit has_text(input string line, input string text);
-    for (int i = 0; i + text.len() <= line.len(); i++)
-      if (line.substr(i, i + text.len() - 1) == text) return 1'b1;
-    return 1'b0;
-  endfunction
-
-  // Read the table as text, so that the expected values share nothing with the RTL's selects
-  task automatic read_table(input string path);
-    int    fd;
-    int    states;
-    int    fields;
-    int    i_m;
-    int    q_m;
-    int    i_n;
-    int    q_n;
-    string line;
-    string form;
-    string comma;
-    fd = $fopen(path, "r");
-    if (fd == 0) begin
-      failed++;
-      $display("FAIL cannot open the table %s", path);
-      return;
-    end
-    states = 0;
-    while ($fgets(line, fd) != 0) begin
-      if (!has_text(line, "// state")) continue;
-      while (line.len() > 0 && has_text(line.substr(line.len() - 1, line.len() - 1), "\n"))
-        line = line.substr(0, line.len() - 2);
-      fields = $sscanf(line, " '{4'd%d, 4'd%d, 1'b%d, 1'b%d}", i_m, q_m, i_n, q_n);
-      comma = (states < 15) ? "," : "";
-      form = $sformatf("  '{4'd%0d, 4'd%0d, 1'b%0d, 1'b%0d}%s  // state %0d",
-                       i_m, q_m, i_n, q_n, comma, states);
-      if (fields != 4 || line != form || states > 15 || i_m > 15 || q_m > 15 || i_n > 1 || q_n > 1) begin
-        failed++;
-        $display("FAIL table line not in the form of state %0d: %s", states, line);
-      end else begin
-        want_i_mag[states] = 4'(i_m);
-        want_q_mag[states] = 4'(q_m);
-        want_i_neg[states] = 1'(i_n);
-        want_q_neg[states] = 1'(q_n);
-      end
-      states++;
-    end
-    $fclose(fd);
-    if (states == 16) passed++;
-    else begin
-      failed++;
-      $display("FAIL table has %0d state lines, not 16", states);
-    end
-  endtask
+  `include "phase_table_text.svh"
 
   // Compare every output with one table entry and two route values
   task automatic expect_outputs(input string what, input logic [3:0] state,
@@ -116,11 +66,14 @@ module tb_phase_ctrl;
   initial begin
     int    step;
     string table_path;
+    int    problems;
 
     $timeformat(-9, 1, " ns", 0);
     if (!$value$plusargs("table=%s", table_path)) table_path = "rtl/phase_table.svh";
     $display("tb_phase_ctrl: reading %s", table_path);
-    read_table(table_path);
+    read_phase_table(table_path, problems);
+    if (problems == 0) passed++;
+    else failed += problems;
 
     // Assert reset before any clock edge; rst_n starts unknown, so the flops see its fall
     $display("tb_phase_ctrl: reset");
