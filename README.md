@@ -20,7 +20,7 @@ Every DAC unit in the phase shifter is steered either into its signal Gilbert ce
 
 ## Results
 
-Every figure below comes from the CI run of commit a08aebf: `.ci/run` on a clean clone with an empty HOME, on 2026-12-20, which ended in SIGNOFF OPEN for the channel, with only the rows and parts of `signoff/pending` open, and in SIGNOFF PASS for the drawn core. In that run every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The figure in brackets is the same bench on the same commit with the core's schematic instead (`signoff sim signoff/txch.toml BENCH --corner C --schematic`, run once outside CI), which carries no wiring inside the core. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
+Every figure below comes from the CI run of commit 8d660ed: `.ci/run` on a clean clone with an empty HOME, on 2026-12-20, which ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, with its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`). In that run every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The figure in brackets is the same bench with the core's schematic instead (`signoff sim signoff/txch.toml BENCH --corner C --schematic`, run once outside CI on commit a08aebf, whose circuits are those of this commit), which carries no wiring inside the core. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,12 @@ Every figure below comes from the CI run of commit a08aebf: `.ci/run` on a clean
 | Largest HBT Vce at −3 dBm output (V) | ≤ 1.6 | 1.34 (1.34) | 1.22 (1.22) | 1.28 (1.28) | 1.43 (1.43) | 1.48 (1.48) |
 | Test-pin error, share of the allowance | ≤ 1 | 0.12 (0.12) | 0.14 (0.14) | 0.20 (0.20) | 0.14 (0.14) | 0.13 (0.13) |
 | Main function, worst phase step error (°) | ≤ 20 | 1.44 (4.16) | 9.71 (9.38) | 6.10 (3.97) | 5.29 (4.08) | 9.52 (6.46) |
+| Model against transistors, largest phase difference (°) | ≤ 3 | 0.21 | 0.26 | 0.30 | 0.09 | 0.16 |
+| Logic bench failures | 0 | 0 |  |  |  |  |
+| Controller output bits unknown after reset | 0 | 0 |  |  |  |  |
+| Controller setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 1.58 |  |  |  |  |
+| Controller hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.10 |  |  |  |  |
+| Controller routing violations | 0 | 0 |  |  |  |  |
 | Largest lv MOS voltage at power-up, either order (V) | ≤ 1.5 | 1.20 (1.20) | 1.08 (1.08) | 1.08 (1.08) | 1.32 (1.32) | 1.32 (1.32) |
 | DAC current peak at power-up, over settled | ≤ 1.1 | 1.00 (1.00) | 1.00 (1.00) | 1.00 (1.00) | 1.00 (1.00) | 1.00 (1.00) |
 | Common-mode ring after a kick, late over early | < 1 | 0.47 (0.47) | 0.54 (0.54) | 0.54 (0.54) | 0.40 (0.40) | 0.41 (0.41) |
@@ -43,7 +49,7 @@ Every figure below comes from the CI run of commit a08aebf: `.ci/run` on a clean
 | QAF quadrature at 42.5 GHz, core at a mean code (°) | ±1 at tt | 0.01 (−2.80) |  |  |  |  |
 | QAF amplitude at 42.5 GHz, core at a mean code (dB) | ±0.2 at tt | 0.00 (0.54) |  |  |  |  |
 
-The rows from "Largest lv MOS voltage" down are the project's own. The QAF, the driver's input coil and the decode table are centred on the extracted core, so the QAF rows miss on the core's schematic (−2.8° and 0.54 dB), as expected: the schematic lacks the 6 fF of input wiring that the QAF was tuned with. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.23° and 3.72° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.07° at slow_cold) and its gain (row channel_gain_extracted, worst 9.95 dB at slow_hot) at every corner. The model's agreement with the transistors, the logic bench and the controller's flow are not built yet and stand in `signoff/pending`. The planted faults are caught: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row at every corner, and a via left out of the DAC array by LVS.
+The rows from "Largest lv MOS voltage" down are the project's own. The QAF, the driver's input coil and the decode table are centred on the extracted core, so the QAF rows miss on the core's schematic (−2.8° and 0.54 dB), as expected: the schematic lacks the 6 fF of input wiring that the QAF was tuned with. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.23° and 3.72° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.07° at slow_cold) and its gain (row channel_gain_extracted, worst 9.95 dB at slow_hot) at every corner. The model row runs on the extracted core only. The logic bench, the reset test and the flow have no process corner, and their figures stand under tt. The model agrees with the whole channel within 0.30° in phase and 0.06 dB in gain at every corner. The logic bench passes its 268 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 1.58 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner) with the 5 % derate, and no routing violation. The planted faults are caught: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row at every corner, an I/Q exchange at the channel's top level by the model agreement row (170.6° to 172.9° between the model and the channel, at every corner), a cleared polarity bit in the decode table by the logic bench (3 failures, state 6 at each frequency), and a via left out of the DAC array by LVS. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, output compression from the model and the test-mode timing.
 
 Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.46 to 0.50 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.4 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 14 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage (the core's reference half-switch, its gate at the vdd_dig level while its source is still low). mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where |S21| is about 2e-4 and mu is 1/|S22| of the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) meet every row.
 
@@ -53,7 +59,7 @@ Beside the rows, the benches print the operating point. In state 0 the core's si
 
 `layout/vsps_core.py` draws the core with the kit's PCells and the npn13G2 of the kit's fixed cell (`make layout`, `make picture` for this picture). The four Gilbert cells sit in a row, I null, I signal, Q signal, Q null, mirrored about the centre line, so that the I and Q paths to ps_p and ps_n match and the outputs join on the centre line. Below them, the 30 DAC units and the two reference half-units form one common-centroid array of 8 by 4 inside a ring of dummies: each bit is point-symmetric about the centre, I and Q on opposite checkerboard colours, and every unit has the same gate and source wiring. The steering pairs sit over the array, the test switches over them, and the tails rise to the cells. Every port and every net that a bench probes is labelled on metal.
 
-In the CI run of commit a08aebf the core is 95.0 × 128.6 µm (12,217 µm², signoff's vsps_core.area_um2) and carries 565 fF of wiring capacitance in all (vsps_core.wiring_fF). The extraction puts these loads on the main nets:
+In the CI run of commit 8d660ed the core is 95.0 × 128.6 µm (12,217 µm², signoff's vsps_core.area_um2) and carries 565 fF of wiring capacitance in all (vsps_core.wiring_fF). The extraction puts these loads on the main nets:
 
 | Net | Capacitance (fF) |
 |---|---|
@@ -161,20 +167,23 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 
 ## Run time
 
-The table gives the run time in seconds of each bench at each corner in the CI run of commit a08aebf, each a single-threaded ngspice run on the extracted core, taken from the times at which its deck and its log were written (`make times`). The machine had 8 cores, which signoff kept busy, with the decode-table sweep running beside it on a ninth process; the whole of `.ci/run` took 32.4 minutes of wall time and 192 minutes of CPU (28.3 minutes on its own, in the run of commit 3c764e8). Each bench's time-out in `signoff/txch.toml` is at least three times its longest run in either run (main 45 minutes).
+The table gives the run time in seconds of each bench at each corner in the CI run of commit 8d660ed, each on the extracted core, taken from the times at which its deck (or command) and its log were written (`make times`). Every ngspice run is single-threaded; the model bench runs its four decks side by side, one thread each, and the flow uses two threads. The machine had 8 cores, which signoff kept busy. The whole of `.ci/run` took 44.9 minutes of wall time: the channel's spec check 29.2 minutes, its three planted faults 13.6 minutes and the core's configuration under 2 minutes. That is over the half hour that CI aims at. The main bench's five transients (about 90 CPU minutes) and the model bench with its planted I/Q exchange (about 75 CPU minutes for ten runs) take most of it, and every locked row needs them at every corner. Each bench's time-out in `signoff/txch.toml` is at least three times its longest run here (main 56 minutes).
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| ac | 103 | 108 | 135 | 103 | 107 |
-| push | 125 | 127 | 159 | 124 | 148 |
-| s22 | 187 | | | | |
-| stability | 232 | 231 | 270 | 224 | 230 |
-| power | 129 | | | | |
-| stress | 135 | 130 | 140 | 122 | 120 |
-| testpin | 216 | 211 | 208 | 263 | 237 |
-| main | 845 | 834 | 829 | 849 | 895 |
-| seq | 51 | 56 | 55 | 55 | 50 |
-| refloop | 7 | 7 | 10 | 7 | 7 |
+| ac | 80 | 81 | 98 | 78 | 77 |
+| push | 126 | 135 | 167 | 125 | 150 |
+| s22 | 206 | | | | |
+| stability | 243 | 258 | 285 | 242 | 238 |
+| power | 140 | | | | |
+| stress | 156 | 154 | 167 | 136 | 136 |
+| testpin | 269 | 248 | 234 | 330 | 348 |
+| main | 1077 | 1058 | 1064 | 1059 | 1110 |
+| seq | 50 | 54 | 51 | 45 | 46 |
+| refloop | 6 | 6 | 10 | 7 | 7 |
 | qaf | 4 | | | | |
+| model (wall, four decks) | 120 | 183 | 216 | 187 | 144 |
+| logic | 6 | | | | |
+| flow | 176 | | | | |
 
-The 20 mismatch samples of the ac bench at tt took 2000 s in all; the channel's spec check took 1496 s and its planted fault 294 s of wall time, and the core's configuration about 2.5 minutes. The main bench caps its step at 2 ps only around each carrier burst: on one frozen copy of the schematic at tt it took 265 s of CPU against 400 s with the cap everywhere, and its per-state phases moved by 0.17° at most (state 4). The extracted core and the full load of the CI run make it about three times slower again.
+The 20 mismatch samples of the ac bench at tt took 1451 s in all. The ac bench solves the operating point on its own only in the four states whose levels it prints, because ngspice solves it again for every AC analysis, with gmin stepping on this circuit. The main bench caps its step at 2 ps only around each carrier burst: on one frozen copy of the schematic at tt it took 265 s of CPU against 400 s with the cap everywhere, and its per-state phases moved by 0.17° at most (state 4). The extracted core and the full load of the CI run make it about four times slower again. Outside CI, `make compression` takes about 6 CPU minutes and `make model-table` about 8 more.
