@@ -8,7 +8,7 @@ RTL_FLAGS := -g2012 -Wall -I rtl -I benches
 RTL_SOURCES := rtl/phase_ctrl.sv rtl/phase_table.svh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout picture table compression model-table logic flow datasheet test test-python test-rtl signoff check typical times crossed clean
+.PHONY: all setup rtl layout picture table compression model-table logic flow datasheet beam test test-python test-rtl signoff check typical times crossed clean
 
 all: rtl layout
 
@@ -64,6 +64,10 @@ flow:
 # Datasheet plots from a whole run's spec folder, e.g. RUN=build/signoff/txch/spec NAME="CI run of commit abc1234"
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py --spec $(RUN) --run-name "$(NAME)" --out doc
+
+# Beam patterns of an 8-channel array from the model's tt table
+beam:
+	$(PYTHON) scripts/beam_pattern.py --png doc/plot_beam.png --run-name "its tt table (model/txch_tt.tab)"
 
 # Own tests
 test: test-python test-rtl

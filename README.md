@@ -114,7 +114,7 @@ make typical
 make check
 ```
 
-`make check` installs the Python packages, builds the controller for ngspice and the decode table for the benches, draws the core (`make layout`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, and `vsps_core.toml`, the drawn core's DRC, LVS and its own rows. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`. `make logic` runs the logic bench and the reset test, and `make flow` the controller's flow. `make model-table` rebuilds `model/txch_tt.tab` from the model bench and the compression curve at tt (`make compression`, about 13 CPU minutes in all). `make datasheet RUN=DIR NAME="..."` redraws the datasheet's plots from a whole run's spec folder (for CI, build/signoff/txch/spec), and `python3 scripts/model_sweep.py` prints the states' output 1 dB points from the model. The datasheet is `doc/datasheet.md`.
+`make check` installs the Python packages, builds the controller for ngspice and the decode table for the benches, draws the core (`make layout`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, and `vsps_core.toml`, the drawn core's DRC, LVS and its own rows. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`. `make logic` runs the logic bench and the reset test, and `make flow` the controller's flow. `make model-table` rebuilds `model/txch_tt.tab` from the model bench and the compression curve at tt (`make compression`, about 13 CPU minutes in all). `make datasheet RUN=DIR NAME="..."` redraws the datasheet's plots from a whole run's spec folder (for CI, build/signoff/txch/spec), `python3 scripts/model_sweep.py` prints the states' output 1 dB points from the model, and `make beam` draws the datasheet's beam patterns from it. The datasheet is `doc/datasheet.md`.
 
 ## Ports
 
@@ -160,7 +160,7 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 | flow/ | The controller's OpenROAD-flow-scripts configuration, constraints and run script |
 | benches/ | Plain ngspice decks, one for each row of the specification, the fixture they share, the compression deck, and the logic bench and reset test with their run script |
 | measure/ | Measurement code of the benches (phase and gain errors, S-parameters and mu, phase from a transient, test-pin currents, device stress, loop gain, compression, the model's tables and agreement, the flow's reports) |
-| scripts/ | The decode table generator and its SPICE writer, the model bench, the model's compression sweep, the datasheet's plots, the run-time table, the core's picture and the crossed-corner configuration |
+| scripts/ | The decode table generator and its SPICE writer, the model bench, the model's compression sweep and beam patterns, the datasheet's plots, the run-time table, the core's picture and the crossed-corner configuration |
 | signoff/ | The configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | Python tests of the measurement code and the generator, the RTL self-check, planted faults and test inputs |
 | doc/ | The datasheet with its plots, the design review table, the design failures met so far, the crossed-corner results and the core's picture |

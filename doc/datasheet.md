@@ -99,6 +99,12 @@ The model's large-signal gain comes from a transient of the whole channel at tt 
 
 The model applies this curve to every state and frequency, so each state's input-referred 1 dB point is the same and its output 1 dB point follows its gain. From the model (`python3 scripts/model_sweep.py` on commit 1342303), the output 1 dB point of the 16 states lies between −2.0 and −0.6 dBm at 40 GHz, between −1.0 and +0.3 dBm at 42.5 GHz, and between −2.0 and −0.4 dBm at 45 GHz. The rated −3 dBm output therefore lies 1.0 to 3.3 dB below the states' output 1 dB points over the band, and the stress row judges every HBT at that output.
 
+## Beam patterns
+
+The model also gives the patterns of an array of these channels. The figure shows eight channels at half-wavelength spacing at 42.5 GHz, each set to the state nearest the phase that the steering angle needs, with every state's gain and phase taken from the model's tt table (`make beam`, run on commit 8d660ed). At 42.5 GHz the beam lands within 0.5° of 15°, 30° and 45°, and over 40 to 45 GHz the highest sidelobe stays between −12.2 and −12.8 dB, against −12.8 dB for an ideal uniform array. With the elements' spacing fixed at half a wavelength at 42.5 GHz, a phase-shifted beam squints with frequency: steered to 30°, it points at 32.2° at 40 GHz and at 28.2° at 45 GHz.
+
+![Beam patterns of eight channels at 42.5 GHz, from the model](plot_beam.png)
+
 ## Test mode
 
 Raise test_mode, and on the first rising clock edge that samples it high (edge 1) the controller starts a sequence of 32 steps. Step s shows code s/2 and routes the I signal tail (s even) or the Q signal tail (s odd) to the test pin, and it holds from edge s+1 to edge s+2. Sample each step just before the following rising edge and no sooner than 20 ns after its own edge, so run the sequence with a clock of 40 MHz or slower. The pin settles within 14 ns of each edge at every corner. Dropping test_mode frees the pin at once, even with the clock stopped.
