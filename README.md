@@ -49,7 +49,7 @@ Every figure below comes from the CI run of commit 8d660ed: `.ci/run` on a clean
 | QAF quadrature at 42.5 GHz, core at a mean code (°) | ±1 at tt | 0.01 (−2.80) |  |  |  |  |
 | QAF amplitude at 42.5 GHz, core at a mean code (dB) | ±0.2 at tt | 0.00 (0.54) |  |  |  |  |
 
-The rows from "Largest lv MOS voltage" down are the project's own. The QAF, the driver's input coil and the decode table are centred on the extracted core, so the QAF rows miss on the core's schematic (−2.8° and 0.54 dB), as expected: the schematic lacks the 6 fF of input wiring that the QAF was tuned with. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.23° and 3.72° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.07° at slow_cold) and its gain (row channel_gain_extracted, worst 9.95 dB at slow_hot) at every corner. The model row runs on the extracted core only. The logic bench, the reset test and the flow have no process corner, and their figures stand under tt. The model agrees with the whole channel within 0.30° in phase and 0.06 dB in gain at every corner. The logic bench passes its 268 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 1.58 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner) with the 5 % derate, and no routing violation. The planted faults are caught: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row at every corner, an I/Q exchange at the channel's top level by the model agreement row (170.6° to 172.9° between the model and the channel, at every corner), a cleared polarity bit in the decode table by the logic bench (3 failures, state 6 at each frequency), and a via left out of the DAC array by LVS. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, output compression from the model and the test-mode timing.
+The rows from "Largest lv MOS voltage" down are the project's own. The QAF, the driver's input coil and the decode table are centred on the extracted core, so the QAF rows miss on the core's schematic (−2.8° and 0.54 dB), as expected: the schematic lacks the 6 fF of input wiring that the QAF was tuned with. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.23° and 3.72° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.07° at slow_cold) and its gain (row channel_gain_extracted, worst 9.95 dB at slow_hot) at every corner. The model row runs on the extracted core only. The logic bench, the reset test and the flow have no process corner, and their figures stand under tt. The model agrees with the whole channel within 0.30° in phase and 0.06 dB in gain at every corner. The logic bench passes its 268 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 1.58 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner) with the 5 % derate, and no routing violation. The planted faults are caught: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row at every corner, an I/Q exchange at the channel's top level by the model agreement row (170.6° to 172.9° between the model and the channel, at every corner), a cleared polarity bit in the decode table by the logic bench (3 failures, state 6 at each frequency), and a via left out of the DAC array by LVS. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
 
 Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.46 to 0.50 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.4 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 14 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage (the core's reference half-switch, its gate at the vdd_dig level while its source is still low). mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where |S21| is about 2e-4 and mu is 1/|S22| of the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) meet every row.
 
@@ -167,7 +167,7 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 
 ## Run time
 
-The table gives the run time in seconds of each bench at each corner in the CI run of commit 8d660ed, each on the extracted core, taken from the times at which its deck (or command) and its log were written (`make times`). Every ngspice run is single-threaded; the model bench runs its four decks side by side, one thread each, and the flow uses two threads. The machine had 8 cores, which signoff kept busy. The whole of `.ci/run` took 44.9 minutes of wall time: the channel's spec check 29.2 minutes, its three planted faults 13.6 minutes and the core's configuration under 2 minutes. That is over the half hour that CI aims at. The main bench's five transients (about 90 CPU minutes) and the model bench with its planted I/Q exchange (about 75 CPU minutes for ten runs) take most of it, and every locked row needs them at every corner. Each bench's time-out in `signoff/txch.toml` is at least three times its longest run here (main 56 minutes).
+The table gives the run time in seconds of each bench at each corner in the CI run of commit 8d660ed, each on the extracted core, taken from the times at which its deck (or command) and its log were written (`make times`). Every ngspice run is single-threaded; the model bench runs its four decks side by side, one thread each, and the flow uses two threads. The machine had 8 cores, which signoff kept busy. The whole of `.ci/run` took 44.9 minutes of wall time: the channel's spec check 29.2 minutes, its three planted faults 13.6 minutes and the core's configuration under 2 minutes. That is over the half hour that CI aims at. The main bench's five transients (about 90 CPU minutes) and the model bench with its planted I/Q exchange (about 75 CPU minutes for ten runs) take most of it, and every locked row needs them at every corner. Each bench's time-out in `signoff/txch.toml` is at least three times its longest run here or in the CI run of commit 4332a55, which repeated every figure of this run to the printed digit in 42.7 minutes (main 56 minutes, testpin 20 minutes after its 392 s at fast_cold there).
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|

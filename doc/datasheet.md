@@ -80,7 +80,7 @@ The figure in the last row compares the model, built at each corner from that co
 
 ![RMS phase and gain error over frequency at every corner](plot_rms.png)
 
-Both plots come from the model bench's whole-channel runs in the same CI run, which sweep 38 to 47 GHz in 0.5 GHz steps. Outside the band the RMS phase error stays under 7.1° and the RMS gain error under 0.85 dB at every corner.
+Both plots come from the model bench's whole-channel runs in the same CI run, which sweep 38 to 47 GHz in 0.5 GHz steps. Over the whole sweep the RMS phase error stays under 7.1° and the RMS gain error under 0.85 dB at every corner.
 
 ## Mismatch
 
@@ -101,7 +101,7 @@ The model applies this curve to every state and frequency, so each state's input
 
 ## Beam patterns
 
-The model also gives the patterns of an array of these channels. The figure shows eight channels at half-wavelength spacing at 42.5 GHz, each set to the state nearest the phase that the steering angle needs, with every state's gain and phase taken from the model's tt table (`make beam`, run on commit 8d660ed). At 42.5 GHz the beam lands within 0.5° of 15°, 30° and 45°, and over 40 to 45 GHz the highest sidelobe stays between −12.2 and −12.8 dB, against −12.8 dB for an ideal uniform array. With the elements' spacing fixed at half a wavelength at 42.5 GHz, a phase-shifted beam squints with frequency: steered to 30°, it points at 32.2° at 40 GHz and at 28.2° at 45 GHz.
+The model also gives the patterns of an array of these channels. The figure shows eight channels at half-wavelength spacing at 42.5 GHz, each set to the state nearest the phase that the steering angle needs, with every state's gain and phase taken from the model's tt table (`make beam`, run on commit 4332a55, whose table is that of 8d660ed). At 42.5 GHz the beam lands within 0.5° of 15°, 30° and 45°, and over 40 to 45 GHz the highest sidelobe stays between −12.2 and −12.8 dB, against −12.8 dB for an ideal uniform array. With the elements' spacing fixed at half a wavelength at 42.5 GHz, a phase-shifted beam squints with frequency: steered to 30°, it points at 32.2° at 40 GHz and at 28.2° at 45 GHz.
 
 ![Beam patterns of eight channels at 42.5 GHz, from the model](plot_beam.png)
 
