@@ -71,7 +71,7 @@ def main(argv=None):
         with tempfile.TemporaryDirectory() as folder:
             print(f"beam_pattern: reading the 16 states from the model of {args.table}", file=sys.stderr)
             gains, phases = run_levels(args.table, [0.0], folder)
-    except (ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"beam_pattern: {error}", file=sys.stderr)
         return 1
     phasor = 10 ** (gains[0] / 20) * np.exp(1j * np.radians(phases[0]))

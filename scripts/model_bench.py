@@ -82,22 +82,29 @@ def finish_ngspice(deck, folder, process):
     return text
 
 
-def run_model(root, folder, table):
-    """Compile and run the model with the controller in Icarus."""
-    binary = folder / "txch_model_eval.vvp"
+def compile_model(root, folder):
+    """Compile the model with the controller for Icarus; returns the binary."""
+    binary = Path(folder) / "txch_model_eval.vvp"
     sources = [root / "model" / "txch_model_eval.sv", root / "model" / "txch_model.sv",
                root / "rtl" / "phase_ctrl.sv"]
-    say("running the model in Icarus")
     compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(root / "rtl"),
                                   "-s", "txch_model_eval", "-o", str(binary), *map(str, sources)],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise RuntimeError(f"iverilog failed: {compile_run.stderr.strip()[:300]}")
-    run = subprocess.run(["vvp", "-n", str(binary), f"+model={table}", f"+fstart={FSTART_GHZ}",
-                          f"+fstep={FSTEP_GHZ}", f"+fcount={FCOUNT}"], capture_output=True, text=True)
-    (folder / "model_run.log").write_text(run.stdout + run.stderr)
+    return binary
+
+
+def run_model(binary, table, fstart, fstep, fcount, source_v=0.0, log=None):
+    """Run the compiled model over the 16 states; returns its 'model' lines."""
+    run = subprocess.run(["vvp", "-n", str(binary), f"+model={table}", f"+fstart={fstart}",
+                          f"+fstep={fstep}", f"+fcount={fcount}", f"+source_v={source_v:.6e}"],
+                         capture_output=True, text=True)
+    if log:
+        Path(log).write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise RuntimeError(f"the model run failed (exit {run.returncode}); see {folder / 'model_run.log'}")
+        where = f"; see {log}" if log else f": {(run.stdout + run.stderr).strip()[-200:]}"
+        raise RuntimeError(f"the model run at {source_v:.4g} V failed (exit {run.returncode}){where}")
     return run.stdout
 
 
@@ -147,7 +154,10 @@ def bench():
     table.write_text(model.table_text(corner, freqs, entries, front, back, pins, note))
 
     # Run the model and check it against the tables' own vector sum
-    gain, phase = model.read_model_output(run_model(root, folder, table), wanted)
+    say("running the model in Icarus")
+    binary = compile_model(root, folder)
+    output = run_model(binary, table, FSTART_GHZ, FSTEP_GHZ, FCOUNT, log=folder / "model_run.log")
+    gain, phase = model.read_model_output(output, wanted)
     direct = model.vector_sum(front, back, entries)
     phase_off, _, gain_off, _ = model.agreement(gain, phase, direct)
     if abs(phase_off) > IMPLEMENTATION_DEG or abs(gain_off) > IMPLEMENTATION_DB:

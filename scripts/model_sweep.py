@@ -1,7 +1,6 @@
 """Output compression of every state from the model."""
 
 import argparse
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import compression, model  # noqa: E402
+from scripts.model_bench import compile_model, run_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQS_GHZ = np.array([40.0, 42.5, 45.0])
@@ -19,17 +19,11 @@ SOURCE_OHMS = 100.0
 
 def run_levels(table, levels, folder):
     """Gain and phase [level, k, f] from the SV model with the controller, one Icarus run a level."""
-    binary = Path(folder) / "txch_model_eval.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "txch_model_eval", "-o", str(binary),
-                    str(ROOT / "model" / "txch_model_eval.sv"), str(ROOT / "model" / "txch_model.sv"),
-                    str(ROOT / "rtl" / "phase_ctrl.sv")], check=True, capture_output=True, text=True)
+    binary = compile_model(ROOT, folder)
     gains, phases = [], []
     for level in levels:
-        run = subprocess.run(["vvp", "-n", str(binary), f"+model={table}", "+fstart=40", "+fstep=2.5",
-                              "+fcount=3", f"+source_v={level:.6e}"], capture_output=True, text=True)
-        if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-            raise ValueError(f"the model run at {level:.4g} V failed: {(run.stdout + run.stderr).strip()[-200:]}")
-        gain, phase = model.read_model_output(run.stdout, FREQS_GHZ)
+        gain, phase = model.read_model_output(run_model(binary, table, FREQS_GHZ[0], FREQS_GHZ[1] - FREQS_GHZ[0],
+                                                        len(FREQS_GHZ), source_v=level), FREQS_GHZ)
         gains.append(gain)
         phases.append(phase)
     return np.array(gains), np.array(phases)
@@ -62,7 +56,7 @@ def main(argv=None):
             print(f"model_sweep: {args.levels} source levels through the model of {args.table}", file=sys.stderr)
             gains, phases = run_levels(args.table, levels, folder)
         out = compression_points(levels, gains, phases)
-    except (ValueError, OSError, subprocess.CalledProcessError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
     for index, freq in enumerate(FREQS_GHZ):
