@@ -203,8 +203,10 @@ def draw_dac(layout):
     #   r2: Q3 I3 Q2 I0 RU I2 Q3 I3
     #   r1: I3 Q3 I2 RP Q0 Q2 I3 Q3
     #   r0: Q3 I1 Q2 I3 Q3 I2 Q1 I3
-    # Each bit point-symmetric about the centre, I on one checkerboard colour,
-    # Q on the other; RU (left finger) and RP (right finger) point-symmetric.
+    # Bits 1 to 3 point-symmetric about the centre, I on one checkerboard colour,
+    # Q on the other. Bit 0, one unit a channel, cannot be centred: I0 and Q0 are
+    # point images, half a pitch off the centre in x and y, both on the I colour;
+    # RU (left finger) and RP (right finger) point images on the Q colour.
     # Above: steering pairs (I left, Q right; null switch under signal switch,
     # shared source bar), tail buses, test switches. Top pins: its itn test qtn qts.
     # Below: half-switches XMRS, XMRC and the bias pins.
@@ -354,9 +356,14 @@ def draw_dac(layout):
         vias("M2", "M3", xs, -3.2, xs + 0.4, -2.8)
     box("M2", 3.26, -3.2, 2 * XC - 3.26, -2.8)
 
-    # drain tracks over each unit row, trunks up to the switches
+    # drain tracks over each unit row, bottom to top, trunks up to the switches;
+    # the bottom track sees the gate line and the top one the gnd bar, so a
+    # bit's I and Q tracks swap places between two rows of equal track length
+    order = ["id3 id2 id1 qd1 qd2 qd3", "id2 qd3 rc qd0 id3 qd2",
+             "qd3 qd2 id0 rb id2 id3", "qd2 id3 qd1 id1 qd3 id2"]
     for R in range(1, 5):
-        nets = sorted({n for (r, n) in tracks if r == R}, key=lambda n: trunk[n][0])
+        nets = order[R - 1].split()
+        assert set(nets) == {n for (r, n) in tracks if r == R}
         for i, n in enumerate(nets):
             y0 = R * PY + 0.05 + 0.86 * i
             xs = tracks[(R, n)]
@@ -535,10 +542,10 @@ def draw_core(layout):
         rect(top, "M1", s * 4.0 - W / 2, -2.6, s * 4.0 + W / 2, 0.5)
     rect(top, "M4", -XC - 1.0 - W / 2, -11.0, XC + 1.0 + W / 2, -9.0)
 
-    # test pin out to the right edge on M5
+    # test pin out to both side edges on M5, over the I and Q tails alike
     stack(top, (-1.0, ytop - 0.6, 1.0, ytop + 1.4 - 0.6), "M2", "M5")
     rect(top, "M2", -1.0, ytop - 0.5, 1.0, ytop + 0.8)
-    rect(top, "M5", -1.0, ytop - 0.6, EDGE, ytop + 1.4)
+    rect(top, "M5", -EDGE, ytop - 0.6, EDGE, ytop + 1.4)
 
     # every port and probed net labelled in the top cell
     top.flatten(-1, True)
