@@ -227,6 +227,21 @@ module logic_tb;
     #0.5 expect_outputs("test_mode dropped in an I step", 2, 1'b0, 1'b0);
     expect_pin("test_mode dropped in an I step", 0.0);
 
+    // Run to step 6, drop test_mode and raise it again with the clock stopped; the pin stays free until step 0
+    $display("logic_tb: test mode dropped and raised again with the clock stopped");
+    test_mode = 1'b1;
+    repeat (7) test_cycle();
+    expect_outputs("step 6 before the drop", 3, 1'b1, 1'b0);
+    test_mode = 1'b0;
+    #1.0 test_mode = 1'b1;
+    #1.0 expect_outputs("raised again, no edge", 3, 1'b0, 1'b0);
+    expect_pin("raised again, no edge", 0.0);
+    #(TEST_PERIOD - 2.5);
+    test_cycle();
+    expect_outputs("first edge after re-entry, step 0", 0, 1'b1, 1'b0);
+    expect_pin("first edge after re-entry, step 0", PIN_UNIT_UA * want_i_mag[0]);
+    test_mode = 1'b0;
+
     $display("logic_tb: %0d checks, %0d failed", checks, failures);
     $display("bench_failures = %0d", failures);
     $finish;

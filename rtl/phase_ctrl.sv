@@ -27,6 +27,7 @@ module phase_ctrl (
   logic [15:0] entry_next;
   logic        route_i_reg;
   logic        route_q_reg;
+  logic        test_clear_n;
 
   // Step 0 is on the outputs from edge 1, the first rising edge that samples test_mode high, and step s from edge s+1 to edge s+2.
   // Each step is meant to be sampled just before the rising edge that follows it.
@@ -34,26 +35,36 @@ module phase_ctrl (
   assign state_next = test_mode ? step_next[4:1] : phase_code;
   assign entry_next = TABLE_BITS[(15 - state_next) * 16 +: 16];
 
-  // Load the counter and outputs on the same edge
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // Clear the sequence while test_mode is low, with or without a clock, so that
+  // a sequence started again begins at step 0 and the pin stays free until then
+  assign test_clear_n = rst_n & test_mode;
+
+  always_ff @(posedge clk or negedge test_clear_n) begin
+    if (!test_clear_n) begin
       testing     <= 1'b0;
       step        <= 5'd0;
-      i_mag       <= STATE_0[15:12];
-      q_mag       <= STATE_0[11:8];
-      i_neg       <= STATE_0[4];
-      q_neg       <= STATE_0[0];
       route_i_reg <= 1'b0;
       route_q_reg <= 1'b0;
     end else begin
-      testing     <= test_mode;
-      step        <= test_mode ? step_next : 5'd0;
-      i_mag       <= entry_next[15:12];
-      q_mag       <= entry_next[11:8];
-      i_neg       <= entry_next[4];
-      q_neg       <= entry_next[0];
-      route_i_reg <= test_mode & ~step_next[0];
-      route_q_reg <= test_mode & step_next[0];
+      testing     <= 1'b1;
+      step        <= step_next;
+      route_i_reg <= ~step_next[0];
+      route_q_reg <= step_next[0];
+    end
+  end
+
+  // Load the outputs on the same edge as the counter
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      i_mag <= STATE_0[15:12];
+      q_mag <= STATE_0[11:8];
+      i_neg <= STATE_0[4];
+      q_neg <= STATE_0[0];
+    end else begin
+      i_mag <= entry_next[15:12];
+      q_mag <= entry_next[11:8];
+      i_neg <= entry_next[4];
+      q_neg <= entry_next[0];
     end
   end
 

@@ -143,6 +143,21 @@ module tb_phase_ctrl;
     clock_cycle();
     expect_outputs("mission mode after test", 4'd9, 1'b0, 1'b0);
 
+    // Drop test_mode at step 6 and raise it again with the clock stopped; the sequence starts anew
+    $display("tb_phase_ctrl: test mode dropped and raised again with the clock stopped");
+    test_mode = 1'b1;
+    repeat (7) clock_cycle();
+    expect_outputs("step 6 before the drop", 4'd3, 1'b1, 1'b0);
+    test_mode = 1'b0;
+    #1 test_mode = 1'b1;
+    #1 expect_outputs("raised again, no edge", 4'd3, 1'b0, 1'b0);
+    #(2 * HALF_PERIOD - 2.5);
+    clock_cycle();
+    expect_outputs("first edge after re-entry, step 0", 4'd0, 1'b1, 1'b0);
+    test_mode = 1'b0;
+    clock_cycle();
+    expect_outputs("mission mode after re-entry", 4'd9, 1'b0, 1'b0);
+
     // Reset in the middle of test mode
     $display("tb_phase_ctrl: reset during test mode");
     test_mode = 1'b1;
