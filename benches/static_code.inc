@@ -34,3 +34,19 @@ Rineg sineg i_neg 200
 Rqneg sqneg q_neg 200
 Rrti srti route_i 200
 Rrtq srtq route_q 200
+
+* Starting point of the code-dependent lines (nodeset.inc has the reason):
+* switch drives, polarity and route latches, quad base levels and the tails,
+* which float near 1 V in a cell that carries no current
+.nodeset v(xdut.ib0)={im0*vdd_dig} v(xdut.ib1)={im1*vdd_dig} v(xdut.ib2)={im2*vdd_dig} v(xdut.ib3)={im3*vdd_dig}
+.nodeset v(xdut.ibb0)={(1-im0)*vdd_dig} v(xdut.ibb1)={(1-im1)*vdd_dig} v(xdut.ibb2)={(1-im2)*vdd_dig} v(xdut.ibb3)={(1-im3)*vdd_dig}
+.nodeset v(xdut.qb0)={qm0*vdd_dig} v(xdut.qb1)={qm1*vdd_dig} v(xdut.qb2)={qm2*vdd_dig} v(xdut.qb3)={qm3*vdd_dig}
+.nodeset v(xdut.qbb0)={(1-qm0)*vdd_dig} v(xdut.qbb1)={(1-qm1)*vdd_dig} v(xdut.qbb2)={(1-qm2)*vdd_dig} v(xdut.qbb3)={(1-qm3)*vdd_dig}
+.nodeset v(xdut.xcbias.ineg_h)={tab_in*vdd} v(xdut.xcbias.ineg_hb)={(1-tab_in)*vdd}
+.nodeset v(xdut.xcbias.qneg_h)={tab_qn*vdd} v(xdut.xcbias.qneg_hb)={(1-tab_qn)*vdd}
+.nodeset v(xdut.rti_h)={tab_ri*vdd} v(xdut.xcbias.rti_hb)={(1-tab_ri)*vdd}
+.nodeset v(xdut.rtq_h)={tab_rq*vdd} v(xdut.xcbias.rtq_hb)={(1-tab_rq)*vdd}
+.nodeset v(xdut.ipa)={vdd-0.13-0.4*tab_in} v(xdut.ipb)={vdd-0.53+0.4*tab_in}
+.nodeset v(xdut.qpa)={vdd-0.13-0.4*tab_qn} v(xdut.qpb)={vdd-0.53+0.4*tab_qn}
+.nodeset v(xdut.xcore.its)={tab_im > 0 ? 0.46 : 0.98} v(xdut.xcore.itn)={tab_im < 15 ? 0.46 : 0.98}
+.nodeset v(xdut.xcore.qts)={tab_qm > 0 ? 0.46 : 0.98} v(xdut.xcore.qtn)={tab_qm < 15 ? 0.46 : 0.98}

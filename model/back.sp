@@ -1,7 +1,8 @@
 * Model back end, one core input to the output at each weight
 
-XCH rf_in_p rf_in_n rf_out iref i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
+XDUT rf_in_p rf_in_n rf_out iref i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
 + i_neg q_neg route_i route_q test vdd vdd_dig 0 qi_p qi_n qq_p qq_n ci_p ci_n cq_p cq_n vb txch_chain
+.include nodeset.inc
 
 * I at weight w and Q at 15 - w, no inversion
 .param wi=15 wq=0
