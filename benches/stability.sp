@@ -38,21 +38,14 @@ while k < 16
   let k = k + 1
 end
 
-* Undriven transient after the kicks, state 0
+* Undriven transient after the kicks, state 0, out to the late window
 alterparam st = 0
 alterparam port = 0
 reset
 save xdut.xlca.bp xdut.xlca.bn xdut.i_p xdut.i_n xdut.q_p xdut.q_n xdut.xdrv.bp xdut.xdrv.bn
-tran 1p 2.2n
+tran 2p 6.1n
 let cm_lca = (v(xdut.xlca.bp) + v(xdut.xlca.bn))/2
 let cm_core = (v(xdut.i_p) + v(xdut.i_n) + v(xdut.q_p) + v(xdut.q_n))/4
 let cm_drv = (v(xdut.xdrv.bp) + v(xdut.xdrv.bn))/2
-meas tran lca_early pp cm_lca from=0.2n to=0.7n
-meas tran lca_late pp cm_lca from=1.7n to=2.2n
-meas tran core_early pp cm_core from=0.2n to=0.7n
-meas tran core_late pp cm_core from=1.7n to=2.2n
-meas tran drv_early pp cm_drv from=0.2n to=0.7n
-meas tran drv_late pp cm_drv from=1.7n to=2.2n
-let cm_growth = max(lca_late/lca_early, max(core_late/core_early, drv_late/drv_early))
-print cm_growth
+wrdata ring.txt cm_lca cm_core cm_drv
 .endc

@@ -16,7 +16,11 @@ worst over all of them:
 
 --band FMIN FMAX judges only the points inside it. With --wide, stability
 also prints mu_min_200 and mu_min_200_ghz over 1 to 200 GHz, which the sweep
-must cover.
+must cover, and with --active FMIN FMAX mu_min_active and mu_min_active_ghz
+over that band, where the channel has gain. With --pad-ff C, s22 also prints
+s22_pad_max_db with C from the output port to ground, as a bond pad adds it;
+the capacitor is added to the measured Z matrix, which is exact for a linear
+network.
 
 Each port is referred to 50 ohm single-ended, so the differential input
 is a 100 ohm port.
@@ -123,6 +127,19 @@ def s22_db(s):
     return 20.0 * np.log10(magnitude)
 
 
+def shunt_at_port(z, freq, port, capacitance):
+    """Z matrices with a capacitor from one port to ground: Z - z_col z_row y / (1 + y z_pp)."""
+    z, single = _square_stack(z, "Z")
+    freq = np.asarray(freq, dtype=float)
+    if freq.shape != (z.shape[0],):
+        raise ValueError(f"{len(freq)} frequencies for {z.shape[0]} Z matrices")
+    y = 2j * np.pi * freq * capacitance
+    column = z[:, :, port]
+    row = z[:, port, :]
+    shunted = z - (y / (1 + y * z[:, port, port]))[:, None, None] * column[:, :, None] * row[:, None, :]
+    return shunted[0] if single else shunted
+
+
 def read_z3(path):
     """Frequencies and 3-port Z matrices [n, 3, 3] from one state's file."""
     freq, vectors = read_wrdata(path, Z_NAMES, complex_=True)
@@ -133,9 +150,11 @@ def read_z3(path):
     return freq, z
 
 
-def channel_two_port(path):
-    """Frequencies and the channel's 2-port S matrix from one state's file."""
+def channel_two_port(path, pad=0.0):
+    """Frequencies and the channel's 2-port S matrix from one state's file, with pad farads at the output."""
     freq, z = read_z3(path)
+    if pad:
+        z = shunt_at_port(z, freq, 2, pad)
     try:
         s3 = z_to_s(z, Z0)
     except ValueError as error:
@@ -168,11 +187,19 @@ def _main(argv):
                         help="judge only these frequencies, Hz (default: the whole file)")
     parser.add_argument("--wide", action="store_true",
                         help="stability only: also mu_min_200 over 1 to 200 GHz")
+    parser.add_argument("--active", nargs=2, type=float, metavar=("FMIN", "FMAX"),
+                        help="stability only: also mu_min_active over this band, Hz")
+    parser.add_argument("--pad-ff", type=float,
+                        help="s22 only: also s22_pad_max_db with this capacitance (fF) at the output")
     parser.add_argument("--states", type=int,
                         help="number of state files expected")
     args = parser.parse_args(argv)
     if args.wide and args.figure != "stability":
         raise ValueError("--wide applies to stability only")
+    if args.active and args.figure != "stability":
+        raise ValueError("--active applies to stability only")
+    if args.pad_ff is not None and (args.figure != "s22" or not args.pad_ff > 0):
+        raise ValueError("--pad-ff takes a positive capacitance and applies to s22 only")
 
     # Collect the state files
     paths = cli.data_paths(args.files)
@@ -183,6 +210,8 @@ def _main(argv):
     figures = {}
     worst = None
     worst_wide = None
+    worst_active = None
+    worst_pad = None
     for path in paths:
         freq_all, s2_all = channel_two_port(path)
         mask = _band_mask(path, freq_all, args.band)
@@ -196,10 +225,20 @@ def _main(argv):
                 value, index = mu_min(s2_all[wide])
                 if worst_wide is None or value < worst_wide[0]:
                     worst_wide = (value, freq_all[wide][index])
+            if args.active:
+                active = _covered_mask(path, freq_all, args.active)
+                value, index = mu_min(s2_all[active])
+                if worst_active is None or value < worst_active[0]:
+                    worst_active = (value, freq_all[active][index])
         else:
             value = float(np.max(s22_db(s2)))
             if worst is None or value > worst[0]:
                 worst = (value, None)
+            if args.pad_ff is not None:
+                _, s2_pad = channel_two_port(path, args.pad_ff * 1e-15)
+                value = float(np.max(s22_db(s2_pad[mask])))
+                if worst_pad is None or value > worst_pad:
+                    worst_pad = value
 
     if args.figure == "stability":
         figures["mu_min"] = worst[0]
@@ -207,8 +246,13 @@ def _main(argv):
         if args.wide:
             figures["mu_min_200"] = worst_wide[0]
             figures["mu_min_200_ghz"] = worst_wide[1] / 1e9
+        if args.active:
+            figures["mu_min_active"] = worst_active[0]
+            figures["mu_min_active_ghz"] = worst_active[1] / 1e9
     else:
         figures["s22_max_db"] = worst[0]
+        if args.pad_ff is not None:
+            figures["s22_pad_max_db"] = worst_pad
     problems = []
     cli.emit(figures, problems)
     return problems

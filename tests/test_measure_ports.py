@@ -284,3 +284,63 @@ def test_entry_rejects_unknown_figure(capsys):
         ports.main(["gain", "z.txt"])
     assert exit_.value.code == 2
     assert capsys.readouterr().err.count("\n") == 1
+
+
+# mu over the active band only, worst state and frequency in both orders
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_active_band_takes_worst_inside_it(tmp_path, capsys, order):
+    first = wide_file(tmp_path / "z_state0.txt", [0.99, 0.95, 0.6, 0.7, 0.8, 0.5, 0.99])
+    last = wide_file(tmp_path / "z_state1.txt", [0.99, 0.95, 0.5, 0.8, 0.5, 0.5, 0.99])
+
+    files = [str(first), str(last)][::order]
+    code, values, err = run_entry(["stability", *files, "--band", "1e9", "100e9",
+                                   "--active", "30e9", "100e9"], capsys)
+    assert code == 0, err
+    assert values["mu_min"] == pytest.approx(1 / 0.95 ** 2, abs=1e-5)
+    assert values["mu_min_active"] == pytest.approx(1 / 0.8 ** 2, abs=1e-5)
+    assert values["mu_min_active_ghz"] == pytest.approx(100.0)
+
+
+def test_active_band_must_be_covered_and_is_for_stability(tmp_path, capsys):
+    path = wide_file(tmp_path / "z_state0.txt", [0.5] * len(WIDE_FREQ))
+
+    code, values, err = run_entry(["stability", str(path), "--active", "30e9", "300e9"], capsys)
+    assert code == 1 and values == {}
+    assert "does not cover 30 to 300 GHz" in err
+    code, values, err = run_entry(["s22", str(path), "--active", "30e9", "100e9"], capsys)
+    assert code == 1 and values == {}
+    assert "--active applies to stability only" in err
+
+
+# A matched output with 50 fF across it reflects -j w C Z0 / (2 + j w C Z0)
+def test_s22_with_pad_on_matched_output(tmp_path, capsys):
+    freq = np.array([40e9, 42.5e9, 45e9])
+    path = write_z(tmp_path / "z_state0.txt", freq, channel_z([two_port(0, 0.5, 0.5, 0)] * 3))
+
+    code, values, err = run_entry(["s22", str(path), "--pad-ff", "50"], capsys)
+    assert code == 0, err
+    x = 2 * np.pi * 45e9 * 50e-15 * 50
+    assert values["s22_pad_max_db"] == pytest.approx(20 * np.log10(x / np.hypot(2, x)), abs=1e-4)
+    assert values["s22_max_db"] < -200
+
+
+def test_shunt_at_port_matches_admittance_sum():
+    rng = np.random.default_rng(5)
+    z = rng.normal(size=(2, 3, 3)) * 30 + 1j * rng.normal(size=(2, 3, 3)) * 30 + 80 * np.eye(3)
+    freq = np.array([40e9, 45e9])
+    shunted = ports.shunt_at_port(z, freq, 2, 50e-15)
+    for k, f in enumerate(freq):
+        y = np.linalg.inv(z[k])
+        y[2, 2] += 2j * np.pi * f * 50e-15
+        np.testing.assert_allclose(shunted[k], np.linalg.inv(y), rtol=1e-9)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["stability", "--pad-ff", "50"], "--pad-ff takes a positive capacitance and applies to s22 only"),
+    (["s22", "--pad-ff", "-5"], "--pad-ff takes a positive capacitance and applies to s22 only"),
+])
+def test_pad_option_is_checked(tmp_path, capsys, argv, message):
+    path = wide_file(tmp_path / "z_state0.txt", [0.5] * len(WIDE_FREQ))
+    code, values, err = run_entry([argv[0], str(path), *argv[1:]], capsys)
+    assert code == 1 and values == {}
+    assert message in err
