@@ -16,6 +16,8 @@ Rload rf_out 0 50
 .control
 set cols = ( )
 save rf_out xdut.vb xdut.i_p xdut.q_p xdut.xcore.its xdut.xcore.itn xdut.xcore.qts xdut.xcore.qtn xdut.xlca.tail xdut.xdrv.tail
+save xdut.i_n xdut.q_n xdut.xcore.ic1 xdut.xcore.ic2 xdut.xcore.qc1 xdut.xcore.qc2 xdut.xcore.in1 xdut.xcore.in2 xdut.xcore.qn1 xdut.xcore.qn2
+save vgcore#branch vrsd#branch vrcd#branch
 let k = 0
 while k < 16
   alterparam st = $&k
@@ -32,6 +34,15 @@ while k < 16
     let tail_lca_s$&k = v(xdut.xlca.tail)
     let tail_drv_s$&k = v(xdut.xdrv.tail)
     print vb_s$&k base_i_s$&k base_q_s$&k tail_is_s$&k tail_in_s$&k tail_qs_s$&k tail_qn_s$&k tail_lca_s$&k tail_drv_s$&k
+    * Largest Vbc of the core's bottom pairs, signal and null cells
+    let vbc_i = max(v(xdut.i_p) - v(xdut.xcore.ic1), v(xdut.i_n) - v(xdut.xcore.ic2))
+    let vbc_q = max(v(xdut.q_p) - v(xdut.xcore.qc1), v(xdut.q_n) - v(xdut.xcore.qc2))
+    let vbc_in = max(v(xdut.i_p) - v(xdut.xcore.in1), v(xdut.i_n) - v(xdut.xcore.in2))
+    let vbc_qn = max(v(xdut.q_p) - v(xdut.xcore.qn1), v(xdut.q_n) - v(xdut.xcore.qn2))
+    let core_vbc_s$&k = max(max(vbc_i, vbc_q), max(vbc_in, vbc_qn))
+    * Mission full scale, half of the 30 units: the core's ground less its two half-units
+    let dac_full_scale_ma_s$&k = 1e3*(i(vgcore) - i(vrsd) - i(vrcd))/2
+    print core_vbc_s$&k dac_full_scale_ma_s$&k
   end
   ac lin 21 40e9 45e9
   set cols = ( $cols {$curplot}.v(rf_out) )

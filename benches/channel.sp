@@ -1,10 +1,12 @@
-* Whole channel with the drawn core extracted
+* Whole channel with one drawn block extracted
 
-* The drawn core comes from the configuration; vsps_bias and the other blocks
-* are included here as transistors, and the ac bench runs the 16 states.
+* Each block's configuration supplies its own block, drawn and extracted, and
+* drops this deck's copy of it; the other blocks are included here as
+* transistors, and the ac bench runs the 16 states.
 .include circuits/bias.sp
 .include circuits/vsps_bias.sp
 .include circuits/lca.sp
 .include circuits/qaf.sp
+.include circuits/vsps_core.sp
 .include circuits/driver.sp
 .include benches/ac.sp

@@ -5,17 +5,17 @@
 .include $ROOT/benches/phase_ctrl.inc
 .include benches/rf_idle.inc
 
-* Controller at 10 MHz; the clock stops after the edge at 3150 ns
+* Controller at the 40 MHz test clock; the clock stops after the edge at 825 ns
 Xctrl clk rst_n test_mode code3 code2 code1 code0
 + i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0 i_neg q_neg route_i route_q phase_ctrl_sim
-Vclkr clkr 0 pulse(0 1 50n 1n 1n 49n 100n)
-Bclk sclk 0 v = {vdd_dig}*v(clkr)*(time < 3220n ? 1 : 0)
+Vclkr clkr 0 pulse(0 1 50n 1n 1n 11.5n 25n)
+Bclk sclk 0 v = {vdd_dig}*v(clkr)*(time < 840n ? 1 : 0)
 Rclk sclk clk 50
 Vrst srst 0 pwl(0 0 10n 0 11n {vdd_dig})
 Rrst srst rst_n 50
 
-* test_mode high from 20 ns, dropped at 3260 ns with the clock stopped
-Vtm stm 0 pwl(0 0 20n 0 21n {vdd_dig} 3260n {vdd_dig} 3261n 0)
+* test_mode high from 20 ns, dropped at 860 ns with the clock stopped
+Vtm stm 0 pwl(0 0 20n 0 21n {vdd_dig} 860n {vdd_dig} 861n 0)
 Rtm stm test_mode 50
 Vc0 code0 0 0
 Vc1 code1 0 0
@@ -25,11 +25,11 @@ Vc3 code3 0 0
 .options method=gear
 .control
 save vtp test xdut.xcore.its xdut.xcore.qts xdut.xcore.itn xdut.xcore.qtn
-tran 0.2n 3360n 0 2n
+tran 0.2n 960n 0 2n
 let itest = (v(vtp) - v(test))/10
 wrdata testpin.txt itest
-meas tran tail_is_after find v(xdut.xcore.its) at=3358n
-meas tran tail_qs_after find v(xdut.xcore.qts) at=3358n
-meas tran tail_in_after find v(xdut.xcore.itn) at=3358n
-meas tran tail_qn_after find v(xdut.xcore.qtn) at=3358n
+meas tran tail_is_after find v(xdut.xcore.its) at=958n
+meas tran tail_qs_after find v(xdut.xcore.qts) at=958n
+meas tran tail_in_after find v(xdut.xcore.itn) at=958n
+meas tran tail_qn_after find v(xdut.xcore.qtn) at=958n
 .endc

@@ -9,10 +9,13 @@ XLCA rf_in_p rf_in_n la_p la_n ib_lca vdd gnd lca
 XQAF la_p la_n i_p i_n q_p q_n vb gnd qaf
 XCORE i_p i_n q_p q_n ps_p ps_n ipa ipb qpa qpb nva nvb
 + ib0 ibb0 ib1 ibb1 ib2 ibb2 ib3 ibb3 qb0 qbb0 qb1 qbb1 qb2 qbb2 qb3 qbb3
-+ ngate nfb_c rsd rcd rti_h rtq_h test vdd vdd_dig vss_core vsps_core
-* Bench probes: a 0 V current probe on the core's ground (DAC current at
-* power-up) and an injection point in the unit-gate loop (loop gain)
++ ngate nfb_c rsd_c rcd_c rti_h rtq_h test vdd vdd_dig vss_core vsps_core
+* Bench probes: 0 V current probes on the core's ground and its two
+* reference half-units (DAC current at power-up, full scale in mission mode)
+* and an injection point in the unit-gate loop (loop gain)
 Vgcore vss_core gnd 0
+Vrsd rsd rsd_c 0
+Vrcd rcd rcd_c 0
 Vnfb nfb nfb_c 0
 XCBIAS i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0 i_neg q_neg route_i route_q
 + ib0 ibb0 ib1 ibb1 ib2 ibb2 ib3 ibb3 qb0 qbb0 qb1 qbb1 qb2 qbb2 qb3 qbb3

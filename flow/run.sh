@@ -17,4 +17,6 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$(pwd)/flow/config.mk" WORK_HOME="$work
 fi
 echo "flow: make finish took $(( $(date +%s) - start )) s" >&2
 run="ihp-sg13g2/phase_ctrl/base"
-exec python3 -m measure.flow --reports "$work/reports/$run" --logs "$work/logs/$run"
+margin="$(sed -n 's/^export HOLD_SLACK_MARGIN *= *//p' flow/config.mk)"
+[ -n "$margin" ] || { echo "flow: flow/config.mk sets no HOLD_SLACK_MARGIN" >&2; exit 1; }
+exec python3 -m measure.flow --reports "$work/reports/$run" --logs "$work/logs/$run" --hold-margin "$margin"

@@ -100,6 +100,8 @@ def _main(argv):
     parser.add_argument("--reports", required=True, help="the run's reports folder")
     parser.add_argument("--logs", required=True, help="the run's logs folder")
     parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners to judge")
+    parser.add_argument("--hold-margin", type=float, required=True,
+                        help="HOLD_SLACK_MARGIN of the flow's configuration (ns), printed beside the hold slack")
     args = parser.parse_args(argv)
     reports, logs = cli.data_path(args.reports), cli.data_path(args.logs)
 
@@ -124,8 +126,11 @@ def _main(argv):
     if listed != violations:
         raise ValueError(f"{drc_path}: lists {listed} violations, {METRIC_DRC} says {violations:g}")
 
+    # The repair stops at the margin, so a hold slack equal to it is as measured, not a floor
+    if not args.hold_margin >= 0:
+        raise ValueError(f"hold margin {args.hold_margin:g} ns is not a non-negative number")
     figures = {"setup_slack_ns": slack["setup"][0], "hold_slack_ns": slack["hold"][0],
-               "route_violations": violations}
+               "hold_margin_ns": args.hold_margin, "route_violations": violations}
     problems = []
     cli.emit(figures, problems)
     return problems

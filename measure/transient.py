@@ -9,7 +9,9 @@ and `python3 -m measure.transient main.txt --freq 42.5e9` prints
 phase_err_max_deg, code_err_deg_K and code_amp_mv_K. The windows are given
 either as 16 start:stop pairs (--windows) or by --period, --first, --width
 and --guard, where code k occupies [first + k period, first + (k + 1) period)
-and its window is the last --width seconds before --guard.
+and its window is the last --width seconds before --guard. With --drift it
+also prints drift_max_deg, the largest change of a code's phase from the first
+half of its window to the second, which shows a code still settling.
 
 The phasor is a weighted least-squares fit on the raw time points, because
 ngspice's steps are uneven and interpolation would add an error of its own.
@@ -93,6 +95,17 @@ def step_phase_errors(t, vout, vref, f, windows):
     return errors_from_phasors(*code_phasors(t, vout, vref, f, windows))
 
 
+def phase_drifts(t, vout, vref, f, windows):
+    """Phase of each window's second half against its first half (deg), and the worst magnitude."""
+    halves = [((start, (start + stop) / 2), ((start + stop) / 2, stop)) for start, stop in windows]
+    out_first, ref_first = code_phasors(t, vout, vref, f, [first for first, _ in halves])
+    out_second, ref_second = code_phasors(t, vout, vref, f, [second for _, second in halves])
+    if np.any(out_first == 0) or np.any(out_second == 0):
+        raise ValueError("a half window has no signal at the carrier")
+    drifts = np.degrees(np.angle((out_second / ref_second) / (out_first / ref_first)))
+    return drifts, float(np.max(np.abs(drifts)))
+
+
 def periodic_windows(period, first, width, guard=0.0):
     """Windows of the last `width` before `guard` in each of 16 codes of `period` from `first`."""
     if width <= 0 or guard < 0 or width + guard > period:
@@ -113,6 +126,8 @@ def _main(argv):
     parser.add_argument("--width", type=float, help="window length at the end of each code, s")
     parser.add_argument("--guard", type=float, default=0.0,
                         help="time left out before the next code, s")
+    parser.add_argument("--drift", action="store_true",
+                        help="also print each code's phase drift across its window")
     args = parser.parse_args(argv)
 
     # Choose the windows
@@ -130,6 +145,8 @@ def _main(argv):
     try:
         out, ref = code_phasors(t, vectors["out"], vectors["ref"], args.freq, windows)
         errors, worst = errors_from_phasors(out, ref)
+        if args.drift:
+            drifts, worst_drift = phase_drifts(t, vectors["out"], vectors["ref"], args.freq, windows)
     except ValueError as error:
         raise ValueError(f"{args.file}: {error}") from None
 
@@ -138,6 +155,10 @@ def _main(argv):
         figures[f"code_err_deg_{k}"] = float(errors[k])
     for k in range(CODES):
         figures[f"code_amp_mv_{k}"] = 1e3 * abs(out[k])
+    if args.drift:
+        figures["drift_max_deg"] = worst_drift
+        for k in range(CODES):
+            figures[f"code_drift_deg_{k}"] = float(drifts[k])
     problems = []
     cli.emit(figures, problems)
     return problems

@@ -11,8 +11,9 @@ from figure_lines import run_figures
 CASES = Path(__file__).parent / "cases" / "flow"
 
 
-def run_case(folder, capsys):
-    return run_figures(flow.main, ["--reports", str(folder), "--logs", str(folder)], capsys)
+def run_case(folder, capsys, margin="0.1"):
+    return run_figures(flow.main, ["--reports", str(folder), "--logs", str(folder),
+                                   "--hold-margin", margin], capsys)
 
 
 # Worst setup at one corner and worst hold at the other, in both orders
@@ -26,7 +27,25 @@ def test_entry_prints_worst_over_corners(capsys, case, setup, hold, violations):
     assert code == 0, err
     assert values == {"setup_slack_ns": pytest.approx(setup, abs=1e-9),
                       "hold_slack_ns": pytest.approx(hold, abs=1e-9),
+                      "hold_margin_ns": pytest.approx(0.1, abs=1e-12),
                       "route_violations": violations}
+
+
+# The margin is printed as given, beside the hold slack, and a bad one fails
+@pytest.mark.parametrize("margin, printed", [("0.05", 0.05), ("0.2", 0.2)])
+def test_entry_prints_hold_margin(capsys, margin, printed):
+    code, values, err = run_case(CASES / "slow_setup", capsys, margin)
+    assert code == 0, err
+    assert values["hold_margin_ns"] == pytest.approx(printed, abs=1e-12)
+    assert values["hold_slack_ns"] == pytest.approx(0.1035, abs=1e-9)
+
+
+@pytest.mark.parametrize("margin", ["-0.1", "nan"])
+def test_entry_fails_on_bad_margin(capsys, margin):
+    code, values, err = run_case(CASES / "slow_setup", capsys, margin)
+    assert code == 1
+    assert values == {}
+    assert "hold margin" in err
 
 
 def test_worst_names_its_corner():

@@ -210,3 +210,43 @@ def test_entry_fails_on_bad_input(tmp_path, capsys, make, message):
     assert code == 1
     assert values == {}
     assert message in err and err.count("\n") == 1
+
+
+def drifting_waveform(ramps):
+    """16 codes whose phase moves linearly by ramps[k] degrees across each window."""
+    t = uneven_time(16 * CODE_TIME, 1e-12, seed=4)
+    code = np.minimum((t // CODE_TIME).astype(int), 15)
+    starts = np.array([start for start, _ in windows()])
+    fraction = (t - starts[code]) / WIDTH
+    phase = np.radians(70.0 + 22.5 * code + np.asarray(ramps)[code] * fraction)
+    vout = 0.1 * np.cos(2 * np.pi * F * t + phase)
+    vref = 0.5 * np.cos(2 * np.pi * F * t + np.radians(70.0))
+    return t, vout, vref
+
+
+# A linear ramp of D across a window moves its second half by D/2 against its first
+@pytest.mark.parametrize("early, late", [(2.0, -3.0), (-3.0, 2.0)])
+def test_drift_of_ramping_codes_in_both_orders(early, late):
+    ramps = np.zeros(16)
+    ramps[3], ramps[11] = early, late
+
+    drifts, worst = transient.phase_drifts(*drifting_waveform(ramps), F, windows())
+    assert drifts[3] == pytest.approx(early / 2, rel=0.05)
+    assert drifts[11] == pytest.approx(late / 2, rel=0.05)
+    assert np.max(np.abs(np.delete(drifts, [3, 11]))) < 0.01
+    assert worst == pytest.approx(1.5, rel=0.05)
+
+
+def test_entry_prints_drift_only_when_asked(tmp_path, capsys):
+    ramps = np.zeros(16)
+    ramps[7] = 4.0
+    path = write_main(tmp_path / "main.txt", *drifting_waveform(ramps))
+    argv = [str(path), "--freq", "42.5e9", "--period", "200e-12", "--width", "100e-12", "--guard", "20e-12"]
+
+    code, values, err = run_entry(argv, capsys)
+    assert code == 0, err
+    assert "drift_max_deg" not in values
+    code, values, err = run_entry(argv + ["--drift"], capsys)
+    assert code == 0, err
+    assert values["drift_max_deg"] == pytest.approx(2.0, rel=0.05)
+    assert values["code_drift_deg_7"] == pytest.approx(2.0, rel=0.05)
