@@ -119,7 +119,7 @@ The built channel departs from the plan in four ways, and the departures were re
      - A 5 kohm rppd in series with its drain, as in the LCA's copy; XMb and XMc are now hv cascodes over the lv sinks.
      - Covered by the seq bench's lv stress at every corner.
 
-Checked and found sound in that review: the core's reference loop has 85 to 91 degrees of phase margin at every corner and no state stuck at zero current while vdd_dig is present; the loop still holds 100 uA at vdd_dig of 1.08 V; the LCA and driver stacks keep the tails at 0.45 V and the lower pairs' Vbc under +0.18 V at slow_cold where their feeds leave saturation; the core's bottom pairs peak at a Vbc of +0.196 V at slow_cold at rated output, 4 mV inside the plan's bound; the largest HBT Vce at rated output is 1.48 V at fast_hot; the generated table reads correctly.
+Checked and found sound in that review: the core's reference loop has 81 to 84 degrees of phase margin at every corner (the refloop bench in the CI run of commit 8d660ed; an earlier hand estimate gave 85 to 91 degrees) and no state stuck at zero current while vdd_dig is present; the loop still holds 100 uA at vdd_dig of 1.08 V; the LCA and driver stacks keep the tails at 0.45 V and the lower pairs' Vbc under +0.18 V at slow_cold where their feeds leave saturation; the core's bottom pairs peak at a Vbc of +0.196 V at slow_cold at rated output, 4 mV inside the plan's bound; the largest HBT Vce at rated output is 1.48 V at fast_hot; the generated table reads correctly.
 
 Review of the later plan
 ------------------------

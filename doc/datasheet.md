@@ -84,7 +84,7 @@ Both plots come from the model bench's whole-channel runs in the same CI run, wh
 
 ## Mismatch
 
-Twenty fixed-seed mismatch samples of the ac bench at tt, on the extracted core, give an RMS phase error from 2.23° to 3.72° over 40 to 45 GHz, against the specification's stretch limit of 8°. The DAC units are separate devices in a common-centroid array, each bit point-symmetric about the array's centre and I interleaved with Q.
+Twenty fixed-seed mismatch samples of the ac bench at tt, on the extracted core, give an RMS phase error from 2.23° to 3.72° over 40 to 45 GHz, against the specification's stretch limit of 8°. The DAC units are separate devices in a common-centroid array, with bits 1 to 3 of each channel point-symmetric about the array's centre and I interleaved with Q. Bit 0 is a single unit in each channel, so the I0 and Q0 units sit as a pair half a pitch either side of the centre, and Q0 sits on the I units' checkerboard colour.
 
 ## Output compression
 

@@ -133,3 +133,9 @@ Fix: the flow reads the RTL through Yosys's built-in slang front end (`SYNTH_HDL
 The first CI run of the model bench stopped at slow_hot, because the bench took ngspice's "Warning: singular matrix: check node xdut.vb" for an error. ngspice prints it during gmin stepping and then converges; the same deck's results were complete, and the model agreed within 0.30 degrees there.
 
 Fix: the bench stops on ngspice's errors, aborts, interruptions and failed convergence, and no longer on that warning. Its result files are still read in full.
+
+## Every operating point through gmin stepping
+
+Every operating point of the channel took about 4 s of CPU, because ngspice's direct Newton failed and dynamic gmin stepping then took some 590 iterations. The ac, push, s22, stability and model benches solve one for each analysis, so most of their time went here. The cause is that the kit's PSP MOS (OSDI) and VBIC models take no limited Newton steps. From all zeros, the first step throws every node that a current feeds (an hv NMOS diode under a 100 uA source, a mirror gate line, a cascode stack, a CMOS drive or latch output) to about I/gmin, some 1e8 V, and the iteration wanders or turns to NaN. A single hv NMOS diode under 100 uA needed 470 iterations. At 85 C the VBIC self-heating model adds its own NaN ("temperature limiting function received NaN") unless the collector and the thermal node start near their levels, and a quad emitter that starts 20 mV off can still fail.
+
+Fix: nodesets on the bias lines, the reference diodes, the tails, the quad base levels and the logic outputs (benches/nodeset.inc and benches/static_code.inc), each a linear function of vdd, or of the code. They steer the solver only: the ac bench gave the same levels to 0.3 uV and push the same figures to the fifth digit at tt. Every state now converges directly in about 27 iterations at tt, slow_cold and fast_cold. At slow_hot and fast_hot, and at the push bench's low supply at tt, the operating point still falls back on gmin stepping: even nodesets on every node at its exact value did not converge directly there, because the VBIC's internal nodes cannot be set. Options tried without a direct solution at the hot corners: itl1=500, copynodesets, nodesets on every HBT's thermal node and quad emitter.
