@@ -17,7 +17,7 @@ Rload rf_out 0 50
 set cols = ( )
 save rf_out xdut.vb xdut.i_p xdut.q_p xdut.xcore.its xdut.xcore.itn xdut.xcore.qts xdut.xcore.qtn xdut.xlca.tail xdut.xdrv.tail
 save xdut.i_n xdut.q_n xdut.xcore.ic1 xdut.xcore.ic2 xdut.xcore.qc1 xdut.xcore.qc2 xdut.xcore.in1 xdut.xcore.in2 xdut.xcore.qn1 xdut.xcore.qn2
-save vgcore#branch vrsd#branch vrcd#branch
+save v.xdut.vgcore#branch v.xdut.vrsd#branch v.xdut.vrcd#branch
 let k = 0
 while k < 16
   alterparam st = $&k
@@ -41,7 +41,7 @@ while k < 16
     let vbc_qn = max(v(xdut.q_p) - v(xdut.xcore.qn1), v(xdut.q_n) - v(xdut.xcore.qn2))
     let core_vbc_s$&k = max(max(vbc_i, vbc_q), max(vbc_in, vbc_qn))
     * Mission full scale, half of the 30 units: the core's ground less its two half-units
-    let dac_full_scale_ma_s$&k = 1e3*(i(vgcore) - i(vrsd) - i(vrcd))/2
+    let dac_full_scale_ma_s$&k = 1e3*(i(v.xdut.vgcore) - i(v.xdut.vrsd) - i(v.xdut.vrcd))/2
     print core_vbc_s$&k dac_full_scale_ma_s$&k
   end
   ac lin 21 40e9 45e9
