@@ -22,7 +22,9 @@ Vc1 code1 0 0
 Vc2 code2 0 0
 Vc3 code3 0 0
 
-.options method=gear
+* ngspice cuts trtol to 1 once XSPICE devices are present; the pin is read at
+* DC before each edge, and at 7 err_ratio moved by 0.0001 at tt (4 to 3 CPU minutes)
+.options method=gear xtrtol=7
 .control
 save vtp test xdut.xcore.its xdut.xcore.qts xdut.xcore.itn xdut.xcore.qtn
 tran 0.2n 960n 0 2n
