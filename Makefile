@@ -110,7 +110,7 @@ times: ## Print the run time of each bench at each corner of the last whole run
 	$(PYTHON) scripts/bench_times.py build/signoff/txch/spec
 
 # Short benches at the crossed corners of scripts/crossed.toml, outside CI
-CROSSED_CORNERS := fast_hot_low slow_cold_high slow_dev_fast_rc fast_dev_slow_rc
+CROSSED_CORNERS := fast_hot_low slow_cold_high slow_dev_fast_rc fast_dev_slow_rc slow_cold_high_lowdig
 CROSSED_BENCHES := ac stress testpin seq
 crossed: rtl ## Run the short benches at the crossed corners, outside CI
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \

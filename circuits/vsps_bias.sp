@@ -52,41 +52,42 @@ XMPI ib ndl gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd
 XMPC ncas nodig gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; cascodes off
 XMPG ngate ndl gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit gates off
 
-* Quad base levels, 2 kohm from vdd
-* A standing 50 uA gives the on level at vdd - 0.1 V; another 200 uA
-* steered in by the polarity pair gives the off level at vdd - 0.5 V.
-XRPA vdd ipa gnd rppd w=2u l=15u           ; 2 k
-XRPB vdd ipb gnd rppd w=2u l=15u
-XRQA vdd qpa gnd rppd w=2u l=15u
-XRQB vdd qpb gnd rppd w=2u l=15u
-XRNA vdd nva gnd rppd w=2u l=15u
-XRNB vdd nvb gnd rppd w=2u l=15u
+* Quad base levels, 1 kohm from vdd
+* A standing 50 uA gives the on level at vdd - 0.05 V; another 400 uA
+* steered in by the polarity pair gives the off level at vdd - 0.45 V.
+* 1 k and 0.5 pF give a polarity change a tau of 0.4 to 0.65 ns.
+XRPA vdd ipa gnd rppd w=2u l=7.5u          ; 1 k, on level keeps the bottom pair's Vbc low
+XRPB vdd ipb gnd rppd w=2u l=7.5u
+XRQA vdd qpa gnd rppd w=2u l=7.5u
+XRQB vdd qpb gnd rppd w=2u l=7.5u
+XRNA vdd nva gnd rppd w=2u l=7.5u
+XRNB vdd nvb gnd rppd w=2u l=7.5u
 XMSPA ipa nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u ; 50 uA
 XMSPB ipb nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
 XMSQA qpa nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
 XMSQB qpb nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
 XMSNA nva nhv gnd gnd sg13_hv_nmos w=12u l=2u ng=2 as=3.48p ad=1.74p ps=25.2u pd=12.6u
-XMSNB nvb nhv gnd gnd sg13_hv_nmos w=60u l=2u ng=10 as=10.4p ad=8.7p ps=75.5u pd=62.9u ; 250 uA, the null cell's fixed off level
-XCPA ipa vdd cap_cmim w=26u l=26u          ; 1 pF, quad bases at RF ground
-XCPB ipb vdd cap_cmim w=26u l=26u
-XCQA qpa vdd cap_cmim w=26u l=26u
-XCQB qpb vdd cap_cmim w=26u l=26u
-XCNA nva vdd cap_cmim w=26u l=26u
-XCNB nvb vdd cap_cmim w=26u l=26u
+XMSNB nvb nhv gnd gnd sg13_hv_nmos w=108u l=2u ng=18 as=17.4p ad=15.7p ps=126u pd=113u ; 450 uA, the null cell's fixed off level
+XCPA ipa vdd cap_cmim w=18.2u l=18.2u      ; 0.5 pF, quad bases at RF ground
+XCPB ipb vdd cap_cmim w=18.2u l=18.2u
+XCQA qpa vdd cap_cmim w=18.2u l=18.2u
+XCQB qpb vdd cap_cmim w=18.2u l=18.2u
+XCNA nva vdd cap_cmim w=18.2u l=18.2u
+XCNB nvb vdd cap_cmim w=18.2u l=18.2u
 
-* Polarity pairs, 200 uA steered to the off side
-XMPIA ipa ineg_h ipt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u ; switches the whole 200 uA
+* Polarity pairs, 400 uA steered to the off side
+XMPIA ipa ineg_h ipt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u ; switches the whole 400 uA
 XMPIB ipb ineg_hb ipt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
-XMPIT ipt nhv gnd gnd sg13_hv_nmos w=48u l=2u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.3u ; 200 uA, 0.4 V across 2 k
+XMPIT ipt nhv gnd gnd sg13_hv_nmos w=96u l=2u ng=16 as=15.7p ad=13.9p ps=113u pd=101u ; 400 uA, 0.4 V across 1 k
 XMPQA qpa qneg_h qpt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
 XMPQB qpb qneg_hb qpt gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=2.9p ad=1.45p ps=21.2u pd=10.6u
-XMPQT qpt nhv gnd gnd sg13_hv_nmos w=48u l=2u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.3u
+XMPQT qpt nhv gnd gnd sg13_hv_nmos w=96u l=2u ng=16 as=15.7p ad=13.9p ps=113u pd=101u
 
-* Level shifters to vdd
-XLSI i_neg ineg_h ineg_hb vdd vdd_dig gnd vsps_shift
-XLSQ q_neg qneg_h qneg_hb vdd vdd_dig gnd vsps_shift
-XLRI route_i rti_h rti_hb vdd vdd_dig gnd vsps_shift
-XLRQ route_q rtq_h rtq_hb vdd vdd_dig gnd vsps_shift
+* Level shifters to vdd, held at 0 by nodig while vdd_dig is absent
+XLSI i_neg ineg_h ineg_hb vdd vdd_dig nodig gnd vsps_shift
+XLSQ q_neg qneg_h qneg_hb vdd vdd_dig nodig gnd vsps_shift
+XLRI route_i rti_h rti_hb vdd vdd_dig nodig gnd vsps_shift
+XLRQ route_q rtq_h rtq_hb vdd vdd_dig nodig gnd vsps_shift
 
 * Base level, 0.45 V plus VBE of a bottom device at full scale
 XMPR vrep pref vdd vdd sg13_hv_pmos w=450u l=1u ng=46 as=68.1p ad=65.2p ps=483u pd=463u ; 15:1, 1.5 mA
@@ -107,11 +108,34 @@ XMP2 out outb vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p p
 .ends vsps_drive
 
 * Level shifter, vdd_dig to vdd
-.subckt vsps_shift in out outb vdd vdd_dig gnd
+* lv pull-downs under hv cascodes: a plain hv NMOS at a 0.95 V gate gives
+* only 14 uA/um at ss and -20 C, too weak against the latch. Without the
+* small hv pull-downs on in and inb and the non-inverting output buffers,
+* the channel's operating point failed to converge at tt and fast_hot.
+.subckt vsps_shift in out outb vdd vdd_dig rst gnd
 XMNI inb in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMPI inb in vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN1 outb in gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; overcomes XMP1 at 1.08 V gate
-XMN2 out inb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP1 outb out vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; weak latch
-XMP2 out outb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XML1 mx in gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 250 uA at a 0.95 V gate, ss and -20 C
+XML2 my inb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMN1 x vc mx gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; cascode, holds mx under 1.2 V
+XMN2 y vc my gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMH1 x in gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; sets the state before vc is up
+XMH2 y inb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMR y rst gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; out low, so no test switch is on before vdd_dig
+XMP1 x y vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; latch
+XMP2 y x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Cascode gate an hv and an lv diode up, so mx tracks an lv VGS
+XRC vdd vc gnd rhigh w=0.5u l=100u         ; 280 k, about 4 uA
+XMD1 vc vc vd1 gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMD2 vd1 vd1 gnd gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCC vc gnd cap_cmim w=8u l=8u             ; 100 fF holds vc through an edge
+* Outputs, y and x buffered twice on vdd
+XMB1 xb x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB2 xb x gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XMB3 yb y vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMB4 yb y gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XMO1 out yb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; drives a test switch's 100 um gate
+XMO2 out yb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMO3 outb xb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMO4 outb xb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends vsps_shift
