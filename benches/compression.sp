@@ -7,20 +7,23 @@
 .include benches/static_code.inc
 
 * Source for the ac gain, and the drive in the transient
-* The drive steps through ten levels, in units of the drive that the ac gain
-* of this corner puts at -3 dBm, 0.5 ns each with a 50 ps ramp. The first
-* gives about -20 dBm out and the last is 3.5 times the rated drive.
+* The drive steps through eleven levels, in units of the drive that the ac
+* gain of this corner puts at -3 dBm, 0.5 ns each with a 50 ps ramp. The first
+* gives about -20 dBm out and the third is the rated drive. From 1.26 to 2.24
+* times it, where the 1 dB point lies at every corner, the levels are 1 dB
+* apart, and the last is 3.5 times the rated drive.
 .param amp=0 fc=42.5e9
 Venv env 0 pwl(0 0 0.05n 0.141 0.5n 0.141
-+ 0.55n 0.4 1.0n 0.4
-+ 1.05n 0.7 1.5n 0.7
-+ 1.55n 1.0 2.0n 1.0
-+ 2.05n 1.15 2.5n 1.15
-+ 2.55n 1.3 3.0n 1.3
-+ 3.05n 1.5 3.5n 1.5
-+ 3.55n 1.75 4.0n 1.75
-+ 4.05n 2.5 4.5n 2.5
-+ 4.55n 3.5 5.0n 3.5)
++ 0.55n 0.5 1.0n 0.5
++ 1.05n 1.0 1.5n 1.0
++ 1.55n 1.26 2.0n 1.26
++ 2.05n 1.41 2.5n 1.41
++ 2.55n 1.58 3.0n 1.58
++ 3.05n 1.78 3.5n 1.78
++ 3.55n 2.0 4.0n 2.0
++ 4.05n 2.24 4.5n 2.24
++ 4.55n 2.82 5.0n 2.82
++ 5.05n 3.5 5.5n 3.5)
 Vinp sp xp dc 0 ac 0.5
 Vinn sn xn dc 0 ac 0.5 180
 Bsp xp 0 v = 0.5*amp*v(env)*sin(2*pi*fc*time)
@@ -43,7 +46,7 @@ print drive
 reset
 
 save rf_out sp sn
-tran 0.25p 5n 0 0.25p
+tran 0.25p 5.5n 0 0.25p
 let emf = v(sp)-v(sn)
 wrdata compression.txt v(rf_out) emf
 .endc

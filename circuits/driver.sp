@@ -6,7 +6,7 @@
 .subckt driver in_p in_n out ib vdd gnd
 
 * phase shifter load
-XLin in_p in_n ct coil_ct l=245p k=0.5           ; centres the band at 42.5 GHz on the extracted core's output
+XLin in_p in_n ct coil_ct l=220p k=0.5           ; centres the band at 42.5 GHz on the extracted core's output
 XRct vdd ct gnd rsil w=10u l=5.9u                ; 5 ohm damps the input common mode, 10 um for 4 mA
 XRin in_p in_n gnd rppd w=1u l=2u                ; 570 ohm sets the transimpedance and the band
 XWip in_p gnd cparasitic c=10f                   ; wire estimate
@@ -21,10 +21,12 @@ XRbp vbr bp gnd rppd w=1u l=7.5u                 ; 2 k takes 3 % of the base cur
 XRbn vbr bn gnd rppd w=1u l=7.5u                 ; as XRbp
 
 * cascode pair
-XQ1 c1 bp tail gnd npn13G2 Nx=6                  ; 6 mA at 1 mA per stripe
-XQ2 c2 bn tail gnd npn13G2 Nx=6                  ; as XQ1
-XQ3 p1 vcas c1 gnd npn13G2 Nx=6                  ; same density as the pair
-XQ4 p2 vcas c2 gnd npn13G2 Nx=6                  ; as XQ3
+* 8 mA a side keeps the rated output 2 dB under the 1 dB point at slow_hot,
+* where 6 mA left under 1 dB; the gain it adds also eases the LCA's swing.
+XQ1 c1 bp tail gnd npn13G2 Nx=8                  ; 8 mA at 1 mA per stripe
+XQ2 c2 bn tail gnd npn13G2 Nx=8                  ; as XQ1
+XQ3 p1 vcas c1 gnd npn13G2 Nx=8                  ; same density as the pair
+XQ4 p2 vcas c2 gnd npn13G2 Nx=8                  ; as XQ3
 XWc1 c1 gnd cparasitic c=3f                      ; short stacked wire
 XWc2 c2 gnd cparasitic c=3f                      ; short stacked wire
 
@@ -32,15 +34,15 @@ XWc2 c2 gnd cparasitic c=3f                      ; short stacked wire
 * The tail capacitance shows the input coil's common mode a negative resistance
 * at the bases. With the coil tap tied straight to vdd the pair oscillated near
 * 80 GHz at fast_cold even with XCt, so XRct damps that mode and XCt adds margin.
-XMt tail gt gnd gnd sg13_lv_nmos w=500u l=1u ng=125 as=95.6p ad=95.6p ps=551.8u pd=551.8u ; 125 reference units give 12 mA at vds = 0.45 V
+XMt tail gt gnd gnd sg13_lv_nmos w=668u l=1u ng=167 as=127.5p ad=127.5p ps=735.8u pd=735.8u ; 167 reference units give 16 mA at vds = 0.45 V
 XCt tail gnd cap_cmim w=50u l=50u                ; 3.75 pF rings 4x less than 0.6 pF after a kick
 XWt tail gnd cparasitic c=10f                    ; wire estimate
 
 * balun and output match
 Xbal p1 p2 vdd out gnd balun lp=275p ls=85p k=0.75 ; about 1.8:1, so the collectors swing 0.25 V at -3 dBm
-XCp p1 p2 cap_cmim w=4u l=4u                     ; primary tuning, 24 fF
+XCp p1 p2 cap_cmim w=3.8u l=3.8u                 ; primary tuning, 22 fF with the wider cascodes
 XRp p1 p2 gnd rppd w=2u l=2u                     ; 280 ohm sets S22
-XCs out gnd cap_cmim w=5.8u l=5.8u               ; secondary tuning, 50 fF
+XCs out gnd cap_cmim w=4.1u l=4.1u                ; secondary tuning, 25 fF, so the match holds with or without a 50 fF pad
 XWp1 p1 gnd cparasitic c=10f                     ; wire estimate
 XWp2 p2 gnd cparasitic c=10f                     ; wire estimate
 XWo out gnd cparasitic c=10f                     ; wire estimate
@@ -75,7 +77,7 @@ XCcas vcas gnd cap_cmim w=30u l=30u              ; 1.35 pF, rf ground for the ca
 
 * base replica at the pair's current per stripe
 XQr vbr vbq er gnd npn13G2 Nx=1                  ; one stripe of the pair
-XRq vbr vbq gnd rppd w=1u l=46u                  ; 6x Rbp, so its base drop equals the pair's
+XRq vbr vbq gnd rppd w=1u l=61.5u                ; 8x Rbp, so its base drop equals the pair's
 XRe er gnd gnd rppd w=2u l=3.3u                  ; 450 ohm at 1 mA puts the tail at 0.45 V
 XCr vbr gnd cap_cmim w=20u l=20u                 ; 600 fF, rf ground for the base feeds
 

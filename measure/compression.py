@@ -33,7 +33,7 @@ each window and prints settle_db_max and settle_deg_max, the largest change
 of gain from the first half to the second.
 
     python3 -m measure.compression compression.txt --freq 42.5e9
-        --first 0 --hold 0.5e-9 --levels 10 --periods 8
+        --first 0 --hold 0.5e-9 --levels 11 --periods 8 --guard 0.01e-9
 """
 
 import os
