@@ -27,4 +27,4 @@
 .nodeset v(xdut.xcbias.pref)={1.37+1.5*(vdd-2.5)} v(xdut.xcbias.nhv)={1.02-0.44*(vdd-2.5)}
 .nodeset v(xdut.xcbias.vrep)={1.35-0.45*(vdd-2.5)} v(xdut.xcbias.ncas)={2.19+0.76*(vdd-2.5)}
 .nodeset v(xdut.xcbias.nodig)=0.08 v(xdut.xcbias.ndl)=0.08
-.nodeset v(xdut.nva)={vdd-0.13} v(xdut.nvb)={vdd-0.53}
+.nodeset v(xdut.nva)={vdd-0.08} v(xdut.nvb)={vdd-0.48}

@@ -46,7 +46,7 @@ Rrtq srtq route_q 200
 .nodeset v(xdut.xcbias.qneg_h)={tab_qn*vdd} v(xdut.xcbias.qneg_hb)={(1-tab_qn)*vdd}
 .nodeset v(xdut.rti_h)={tab_ri*vdd} v(xdut.xcbias.rti_hb)={(1-tab_ri)*vdd}
 .nodeset v(xdut.rtq_h)={tab_rq*vdd} v(xdut.xcbias.rtq_hb)={(1-tab_rq)*vdd}
-.nodeset v(xdut.ipa)={vdd-0.13-0.4*tab_in} v(xdut.ipb)={vdd-0.53+0.4*tab_in}
-.nodeset v(xdut.qpa)={vdd-0.13-0.4*tab_qn} v(xdut.qpb)={vdd-0.53+0.4*tab_qn}
+.nodeset v(xdut.ipa)={vdd-0.08-0.4*tab_in} v(xdut.ipb)={vdd-0.48+0.4*tab_in}
+.nodeset v(xdut.qpa)={vdd-0.08-0.4*tab_qn} v(xdut.qpb)={vdd-0.48+0.4*tab_qn}
 .nodeset v(xdut.xcore.its)={tab_im > 0 ? 0.46 : 0.98} v(xdut.xcore.itn)={tab_im < 15 ? 0.46 : 0.98}
 .nodeset v(xdut.xcore.qts)={tab_qm > 0 ? 0.46 : 0.98} v(xdut.xcore.qtn)={tab_qm < 15 ? 0.46 : 0.98}
