@@ -139,3 +139,27 @@ Fix: the bench stops on ngspice's errors, aborts, interruptions and failed conve
 Every operating point of the channel took about 4 s of CPU, because ngspice's direct Newton failed and dynamic gmin stepping then took some 590 iterations. The ac, push, s22, stability and model benches solve one for each analysis, so most of their time went here. The cause is that the kit's PSP MOS (OSDI) and VBIC models take no limited Newton steps. From all zeros, the first step throws every node that a current feeds (an hv NMOS diode under a 100 uA source, a mirror gate line, a cascode stack, a CMOS drive or latch output) to about I/gmin, some 1e8 V, and the iteration wanders or turns to NaN. A single hv NMOS diode under 100 uA needed 470 iterations. At 85 C the VBIC self-heating model adds its own NaN ("temperature limiting function received NaN") unless the collector and the thermal node start near their levels, and a quad emitter that starts 20 mV off can still fail.
 
 Fix: nodesets on the bias lines, the reference diodes, the tails, the quad base levels and the logic outputs (benches/nodeset.inc and benches/static_code.inc), each a linear function of vdd, or of the code. They steer the solver only: the ac bench gave the same levels to 0.3 uV and push the same figures to the fifth digit at tt. Every state now converges directly in about 27 iterations at tt, slow_cold and fast_cold. At slow_hot and fast_hot, and at the push bench's low supply at tt, the operating point still falls back on gmin stepping: even nodesets on every node at its exact value did not converge directly there, because the VBIC's internal nodes cannot be set. Options tried without a direct solution at the hot corners: itl1=500, copynodesets, nodesets on every HBT's thermal node and quad emitter.
+
+## Output match lost with a pad
+
+With 50 fF added from rf_out to ground, as a bond pad adds it, the output S22 rose to -6.1 dB at tt, against the specification's -8 dB, because the balun's secondary was already tuned by a 50 fF MIM at the output.
+
+Fix: the secondary tuning MIM (XCs) went from 50 fF to 25 fF, so that the pad sits on the other side of the match. On the driver as it now stands, S22 at tt is -8.8 dB without the pad and -8.8 dB with it (s22 bench at tt, schematic of the other blocks). The margin is under 1 dB either way.
+
+## A test clock four times faster was not four times shorter
+
+The testpin bench at the 40 MHz test clock spans 960 ns instead of 3360 ns, but it took as long as before, because the time points sit at the clock edges, not in the flat parts, and ngspice cuts trtol from 7 to 1 once XSPICE devices are in the deck.
+
+Fix: `.options xtrtol=7` restores the ordinary truncation tolerance. On one copy of the circuits at tt, err_ratio moved from 0.13349 to 0.13344 and the run fell from 4.1 to 2.9 CPU minutes. The same option on the main bench moved the code phases by up to 1.6 degrees at tt, so the main bench keeps ngspice's setting.
+
+## Probes read outside their subcircuit
+
+The ac bench's new mission full-scale figure read i(vgcore), i(vrsd) and i(vrcd), but the probes sit inside the channel's subcircuit, so ngspice found no such vectors and every run of the bench failed at the `let`.
+
+Fix: the bench saves and reads v.xdut.vgcore#branch and its neighbours, as the seq bench already did.
+
+## Channel benches out of time on a loaded machine
+
+The lca and driver configurations' channel bench ran out of its 7 minutes at fast_hot in a CI run on a machine with a load of about 15 on 8 cores, where the same bench had taken 152 s for all five corners before. At the hot corners every operating point still goes through gmin stepping.
+
+Fix: the channel benches' time-out is 15 minutes, and the other benches' time-outs were raised to match the same load.
