@@ -166,3 +166,93 @@ Checked and found sound in that review, and now run:
 - The model's product of front and back end is exact when each back-end gain is taken with the other core input held, because the kit's HBT cards have a constant transit time. The back-end chain drives each core input from an ideal source at the QAF's bias level with the other input held, and the model bench checks the SV model against the tables' own vector sum within 0.01 degrees before it compares with the channel.
 - A one-LSB slip in the larger magnitude of a decode-table entry moves its state by only 0.1 to 0.8 degrees, which no row would fail on. The logic bench's planted fault (decoder_entry) therefore clears the I inversion of state 6, which moves that state by about 89 degrees against the bench's tolerance of half a step, and the logic bench catches it.
 - The model bench wires its block chains in ``model/chain.sp``, apart from ``circuits/txch.sp``, so the planted I/Q exchange at the channel's top level (iq_exchange) leaves the model's tables as they were and moves every state off the diagonals in the channel, and the agreement row catches it at every corner.
+
+Review of the finished channel
+------------------------------
+
+With the specification built, the landed channel was read again as a design review would, and short runs on the extracted core confirmed each case. Every fix below was made without easing a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - B1
+     - The common-mode ring figure compared peak-to-peak windows that held mostly the bias network's 2 ns recovery (4.92 mV early and 2.32 mV late at the LCA's bases at tt, while the ring itself fell from 0.046 mV to under 0.001 mV), so a ring that never decayed still read under 1.
+     - Serious
+     - ``measure.ring`` takes the recovery out with a 100 ps centred moving average, and the late window moved to 5.5 to 6 ns. The row common_mode_ring now asks the ring to at least halve (at most 0.5).
+     - Covered. The stability bench at every corner; ``tests/test_measure_ring.py`` holds a sustained ring under the recovery that reads 1.0 and so fails the row, a decaying ring that reads its decay, and a growing one. In a run of the stability bench at tt on commit 8fb1607 the ring fell from 1.0 mV to 6e-6 mV at the core's bases and from 2.2 mV to 5e-5 mV at the driver's, a growth of about 3e-5.
+   * - B2
+     - A quad polarity change settled with a time constant of 2.0 to 2.3 ns (2 kohm, 1 pF), so in the main bench's window at slow_cold the "on" base was still about 0.14 V low and the bottom pair near +0.21 V of Vbc.
+     - Serious
+     - The quad base lines are 1 kohm with 0.5 pF, with 50 uA for the on level and 400 uA steered to the off side, so a change settles with a time constant near 0.5 ns and the on level sits at vdd - 0.05 V. The main bench measures each code 4.65 to 4.95 ns after its edge, and prints the drift of each code's phase across its window (project row main_phase_drift, at most 1 degree).
+     - Covered. The ac bench prints the bottom pairs' largest Vbc (core_vbc) in four states at every corner: +0.091 V at slow_cold on commit 7fd7f0f, against +0.196 V before. The main bench prints the drift at every corner (row main_phase_drift); with the old quad lines it was 0.11 degrees at slow_cold in the new window.
+   * - B3
+     - Test mode dropped and raised again with the clock stopped resumed at the next step, with route_i live before any edge.
+     - Serious
+     - test_mode low clears the step counter, the test flag and both route registers asynchronously, with or without a clock.
+     - Covered. The RTL self-check and the logic bench run to step 6, drop and raise test_mode with the clock stopped, and expect both routes off and the pin free until the first edge gives step 0; the controller as it was fails both (2 and 5 failed checks).
+   * - B4
+     - The DAC's I and Q tail routes were not mirror images (MSB node 47.4 fF on I, 54.5 fF on Q, the test line crossing only the Q tails), and the documents called bit 0 point-symmetric.
+     - Minor
+     - Each row of the array has an explicit track order in which I and Q swap the outer places between rows of equal track length, and the test line runs to both side edges. The README and datasheet state where bit 0 sits.
+     - Covered. The extraction gives every bit node within 0.62 fF between I and Q (id3 49.97 fF, qd3 50.36 fF), with DRC and LVS clean and the channel's figures at tt unchanged at the printed digits.
+   * - B5
+     - A DAC unit carries 180 to 193 uA in mission mode, so full scale is 2.7 to 2.9 mA, not the 3.0 mA that the datasheet stated.
+     - Minor
+     - The ac bench prints the mission full-scale current in states 0, 4, 8 and 12 at every corner (dac_full_scale_ma, from 0 V probes on the core's ground and its two reference half-units), and the datasheet states it.
+     - Covered. On commit 7fd7f0f the full scale is 2.93 mA at tt, 2.96 mA at slow_cold and 2.85 mA at fast_cold (dac_full_scale_ma in state 0).
+   * - B6
+     - vsps_shift alone at ss, -20 C and 2.625 V flipped only with vdd_dig down to 1.02 V, with 2.0 to 3.3 ns of delay over mismatch.
+     - Serious
+     - The level shifter pulls down through lv NMOS (250 uA at a 0.95 V gate at ss and -20 C) under hv cascodes whose gate sits an hv and an lv diode up, with small hv pull-downs that set the latch before the cascode gate is up, a reset from the guard that holds every output low while vdd_dig is absent, and outputs buffered twice on vdd.
+     - The crossed corner slow_cold_high_lowdig (ss, -20 C, vdd 2.625 V, vdd_dig 1.08 V) is in ``make crossed``, outside CI, with the seq and ac benches; it was not rerun for this table. Every CI corner runs the level shifter through the seq, testpin, main and power benches.
+   * - B7
+     - At slow_hot the output 1 dB point was about -2 dBm, so the rated -3 dBm was already 0.8 dB into compression.
+     - Serious
+     - The driver runs at 8 mA a side (Nx = 8 pair and cascodes, a 16 mA tail), with its input coil at 220 pH and its primary tuning at 22 fF to re-centre the band; power stays under the specification's 100 mW at tt.
+     - The compression bench at its 0.25 ps step, before the output match's last change, gave an output 1 dB point of +1.31 dBm at tt, -0.21 dBm at slow_hot and +1.29 dBm at fast_cold, so the rated -3 dBm lies 2.8 dB or more under it there; slow_cold and fast_hot were not read, and the datasheet's compression figures are still those of the earlier driver.
+   * - B8
+     - Both mu rows sat at their sweep's ends on the passive network, and the 0.10 ns hold slack equalled the flow's hold margin.
+     - Minor
+     - The stability bench also prints the least mu over 30 to 100 GHz (mu_min_active), and the flow prints its hold margin (hold_margin_ns) beside the hold slack as measured.
+     - Covered. On commit 8fb1607 at tt mu's least value over 30 to 100 GHz is 1.48 at 31.6 GHz, against 1.063 at 1 GHz over the locked band; the flow prints hold_margin_ns = 0.1 beside hold_slack_ns.
+   * - B9
+     - rf_out leaves the chip through a pad of 30 fF or more, and the output match was tuned without one.
+     - Serious
+     - The s22 bench adds 50 fF from rf_out to ground to each state's measured Z matrix, which is exact for the linear network, and prints s22_pad_max_db (project row s22_with_pad, at most -8 dB over the band at tt).
+     - Covered. With the secondary tuning at 25 fF, S22 at tt is -8.81 dB without the pad and -8.85 dB with it (s22 bench on the driver of commit 4d0c773).
+   * - B10
+     - ``make typical``, the README's first command, stopped at once on a fresh clone, because it built the controller but not the core's GDS.
+     - Serious
+     - typical and check share the prerequisite ``all``, which builds the controller, the decode table and every drawn block, and typical prints its progress.
+     - Covered. The CI run names no other prerequisite: `.ci/run` calls `make check`, which goes through `make all`, and `make typical` runs from a fresh clone.
+
+Review of the extended plan
+---------------------------
+
+The plan for the drawn LCA and driver, the CPU budget, the gain levels and standby was reviewed by hand. The cases that bear on the verification are covered here; E1 to E4 (standby and the gain levels) and E7 (Nx = 1 devices for the drawn LCA and driver) are built with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E5
+     - The plan's CPU items summed to about 152 CPU minutes, a fault reruns its whole bench at every corner, and the modes would have taken CI to about 178 minutes against a limit of 120.
+     - Serious
+     - The operating point starts from nodesets on the bias, logic and tail lines, the main bench measures 0.3 ns windows, the testpin bench runs at the 40 MHz test clock, and CI prints its own CPU time.
+     - Covered. CI prints its own CPU time (`ci: CPU time of the run`), and the README's run-time section gives each bench's time from the run named there.
+   * - E6
+     - With 2 kohm and 1 pF a quad base needed about 10 ns to settle to 1 %, so in the main bench's window the bottom pair sat at +0.25 to +0.30 V of Vbc at slow_cold.
+     - Minor
+     - As B2.
+     - Covered, as B2.

@@ -97,6 +97,16 @@ The model's large-signal gain comes from a transient of the whole channel at tt 
 | Phase change at 1 dB compression | +1.2° |
 | Compression at the drive that the small-signal gain puts at −3 dBm | 0.47 dB (−3.5 dBm out) |
 
+The driver now runs at 8 mA a side so that the rated output lies at least 2 dB under the output 1 dB point at every corner. The compression bench (eleven levels, 0.25 ps step, state 0 at 42.5 GHz, whole channel with the core extracted) on that driver, before its output match moved from 50 fF to 25 fF of secondary tuning, gives:
+
+| Corner | Output 1 dB point | Below it, the rated −3 dBm |
+|---|---|---|
+| tt | +1.3 dBm | 4.3 dB |
+| slow_hot | −0.2 dBm | 2.8 dB |
+| fast_cold | +1.3 dBm | 4.3 dB |
+
+slow_cold and fast_hot were not read, and the curve below and the model's table are still those of the earlier 6 mA driver until `make model-table` is run again.
+
 The model applies this curve to every state and frequency, so each state's input-referred 1 dB point is the same and its output 1 dB point follows its gain. From the model (`python3 scripts/model_sweep.py` on commit 1342303), the output 1 dB point of the 16 states lies between −2.0 and −0.6 dBm at 40 GHz, between −1.0 and +0.3 dBm at 42.5 GHz, and between −2.0 and −0.4 dBm at 45 GHz. The rated −3 dBm output therefore lies 1.0 to 3.3 dB below the states' output 1 dB points over the band, and the stress row judges every HBT at that output.
 
 ## Beam patterns
