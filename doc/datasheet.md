@@ -119,7 +119,7 @@ The model also gives the patterns of an array of these channels. The figure show
 
 Raise test_mode, and on the first rising clock edge that samples it high (edge 1) the controller starts a sequence of 32 steps. Step s shows code s/2 and routes the I signal tail (s even) or the Q signal tail (s odd) to the test pin, and it holds from edge s+1 to edge s+2. Sample each step just before the following rising edge and no sooner than 20 ns after its own edge, so run the sequence with a clock of 40 MHz or slower. The pin settles within 14 ns of each edge at every corner. Dropping test_mode frees the pin at once, even with the clock stopped.
 
-The nominal pin current of a step is the decode table's magnitude times 200 µA, so full scale is 3.0 mA. The specification allows 5 % of nominal or 1 % of full scale (30 µA), whichever is larger, and the worst step uses 0.20 of that allowance (slow_hot).
+The nominal pin current of a step is the decode table's magnitude times 200 µA, so full scale is 3.0 mA. That is the test-mode current. In mission mode a unit's drain sits lower and the units carry less: the ac bench's mission full scale (dac_full_scale_ma, half the current of the 30 units) is 2.93 mA at tt, 2.96 mA at slow_cold and 2.85 mA at fast_cold on commit 7fd7f0f. The specification allows 5 % of nominal or 1 % of full scale (30 µA), whichever is larger, and the worst step uses 0.20 of that allowance (slow_hot).
 
 ![Test-pin current error of the 32 steps at every corner](plot_testpin.png)
 
