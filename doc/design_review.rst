@@ -190,7 +190,7 @@ With the specification built, the landed channel was read again as a design revi
      - A quad polarity change settled with a time constant of 2.0 to 2.3 ns (2 kohm, 1 pF), so in the main bench's window at slow_cold the "on" base was still about 0.14 V low and the bottom pair near +0.21 V of Vbc.
      - Serious
      - The quad base lines are 1 kohm with 0.5 pF, with 50 uA for the on level and 400 uA steered to the off side, so a change settles with a time constant near 0.5 ns and the on level sits at vdd - 0.05 V. The main bench measures each code 4.65 to 4.95 ns after its edge, and prints the drift of each code's phase across its window (project row main_phase_drift, at most 1 degree).
-     - Covered. The ac bench prints the bottom pairs' largest Vbc (core_vbc) in four states at every corner: +0.091 V at slow_cold on commit 7fd7f0f, against +0.196 V before. The main bench prints the drift at every corner (row main_phase_drift); with the old quad lines it was 0.11 degrees at slow_cold in the new window.
+     - Covered. A transient of a polarity change settles with a time constant of 0.54 to 0.64 ns at slow_cold (2.2 to 2.5 ns before) and 0.37 to 0.44 ns at fast_hot, within 1 % of its step 3.1 to 3.3 ns after the i_neg edge, so about 3.6 ns after the clock edge. The ac bench prints the bottom pairs' largest settled Vbc (core_vbc) in four states at every corner: +0.091 V at slow_cold on commit 7fd7f0f, against +0.150 V settled and +0.203 V at the peak of the rated output before (+0.143 V at that peak now). The main bench prints the drift at every corner (row main_phase_drift); with the old quad lines it was 0.11 degrees at slow_cold in the new window.
    * - B3
      - Test mode dropped and raised again with the clock stopped resumed at the next step, with route_i live before any edge.
      - Serious
@@ -210,7 +210,7 @@ With the specification built, the landed channel was read again as a design revi
      - vsps_shift alone at ss, -20 C and 2.625 V flipped only with vdd_dig down to 1.02 V, with 2.0 to 3.3 ns of delay over mismatch.
      - Serious
      - The level shifter pulls down through lv NMOS (250 uA at a 0.95 V gate at ss and -20 C) under hv cascodes whose gate sits an hv and an lv diode up, with small hv pull-downs that set the latch before the cascode gate is up, a reset from the guard that holds every output low while vdd_dig is absent, and outputs buffered twice on vdd.
-     - The crossed corner slow_cold_high_lowdig (ss, -20 C, vdd 2.625 V, vdd_dig 1.08 V) is in ``make crossed``, outside CI, with the seq and ac benches; it was not rerun for this table. Every CI corner runs the level shifter through the seq, testpin, main and power benches.
+     - Covered. A bench of vsps_shift alone, loaded by a polarity pair's and a test switch's gates, flips down to vdd_dig = 0.78 V at ss, -20 C and 2.625 V (1.09 V before), with 1.10 ns of delay at 0.95 V; all 40 fixed mismatch seeds flip at 0.95 V, with 1.09 to 1.13 ns. The crossed corner slow_cold_high_lowdig (ss, -20 C, vdd 2.625 V, vdd_dig 1.08 V) is in ``make crossed``: seq gives 1.08 V across the lv devices and a DAC surge of 1.00, and ac 6.15 degrees of RMS phase error (runs on the circuits of commit 53d0c74, outside CI).
    * - B7
      - At slow_hot the output 1 dB point was about -2 dBm, so the rated -3 dBm was already 0.8 dB into compression.
      - Serious

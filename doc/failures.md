@@ -163,3 +163,21 @@ Fix: the bench saves and reads v.xdut.vgcore#branch and its neighbours, as the s
 The lca and driver configurations' channel bench ran out of its 7 minutes at fast_hot in a CI run on a machine with a load of about 15 on 8 cores, where the same bench had taken 152 s for all five corners before. At the hot corners every operating point still goes through gmin stepping.
 
 Fix: the channel benches' time-out is 15 minutes, and the other benches' time-outs were raised to match the same load.
+
+## Quad bases settled slowly
+
+With 2 kohm and 1 pF on each quad base line, a polarity change settled with a time constant of 1.6 to 2.5 ns and needed 8 to 12 ns to come within 1 %, more than a 5 ns clock. The on level at vdd - 0.1 V also put the bottom pairs at +0.150 V of Vbc settled at slow_cold.
+
+Fix: 1 kohm and 0.5 pF, with the standing 50 uA giving the on level at vdd - 0.05 V and 400 uA steered to the off side.
+
+## Level shifter short of margin
+
+The level shifter's hv pull-downs carry only 14 uA/um at a 0.95 V gate at ss and -20 C, against a PMOS latch with the whole vdd on its gate, so it flipped only down to vdd_dig = 1.02 V there.
+
+Fix: lv pull-downs under hv cascodes. A first version, with its cascode gate on a slow diode bias and inverting output buffers, broke the channel's operating point at tt and fast_hot (gmin stepping, source stepping and the transient operating point all failed). Small hv pull-downs driven straight from the input set the latch before the cascode gate is up, and the outputs are buffered twice, so that they do not invert.
+
+## Buffered shifter outputs high before vdd_dig
+
+With the buffered outputs, both test switches and both polarity switches came on while vdd rose ahead of vdd_dig. The seq bench then stopped at fast_cold with "timestep too small" at 1.14 us, and an lv device in the core saw 1.20 V at slow_cold.
+
+Fix: the guard's nodig resets every shifter output low while vdd_dig is absent.
