@@ -50,3 +50,12 @@ Rrtq srtq route_q 200
 .nodeset v(xdut.qpa)={vdd-0.08-0.4*tab_qn} v(xdut.qpb)={vdd-0.48+0.4*tab_qn}
 .nodeset v(xdut.xcore.its)={tab_im > 0 ? 0.46 : 0.98} v(xdut.xcore.itn)={tab_im < 15 ? 0.46 : 0.98}
 .nodeset v(xdut.xcore.qts)={tab_qm > 0 ? 0.46 : 0.98} v(xdut.xcore.qtn)={tab_qm < 15 ? 0.46 : 0.98}
+* Level shifter latches, their buffers and cascode bias, in the state of each input
+.nodeset v(xdut.xcbias.xlsi.x)={(1-tab_in)*vdd} v(xdut.xcbias.xlsi.y)={tab_in*vdd} v(xdut.xcbias.xlsi.xb)={tab_in*vdd} v(xdut.xcbias.xlsi.yb)={(1-tab_in)*vdd}
+.nodeset v(xdut.xcbias.xlsi.vc)=1.37 v(xdut.xcbias.xlsi.vd1)=0.43 v(xdut.xcbias.xlsi.mx)={(1-tab_in)*0.94} v(xdut.xcbias.xlsi.my)={tab_in*0.94}
+.nodeset v(xdut.xcbias.xlsq.x)={(1-tab_qn)*vdd} v(xdut.xcbias.xlsq.y)={tab_qn*vdd} v(xdut.xcbias.xlsq.xb)={tab_qn*vdd} v(xdut.xcbias.xlsq.yb)={(1-tab_qn)*vdd}
+.nodeset v(xdut.xcbias.xlsq.vc)=1.37 v(xdut.xcbias.xlsq.vd1)=0.43 v(xdut.xcbias.xlsq.mx)={(1-tab_qn)*0.94} v(xdut.xcbias.xlsq.my)={tab_qn*0.94}
+.nodeset v(xdut.xcbias.xlri.x)={(1-tab_ri)*vdd} v(xdut.xcbias.xlri.y)={tab_ri*vdd} v(xdut.xcbias.xlri.xb)={tab_ri*vdd} v(xdut.xcbias.xlri.yb)={(1-tab_ri)*vdd}
+.nodeset v(xdut.xcbias.xlri.vc)=1.37 v(xdut.xcbias.xlri.vd1)=0.43 v(xdut.xcbias.xlri.mx)={(1-tab_ri)*0.94} v(xdut.xcbias.xlri.my)={tab_ri*0.94}
+.nodeset v(xdut.xcbias.xlrq.x)={(1-tab_rq)*vdd} v(xdut.xcbias.xlrq.y)={tab_rq*vdd} v(xdut.xcbias.xlrq.xb)={tab_rq*vdd} v(xdut.xcbias.xlrq.yb)={(1-tab_rq)*vdd}
+.nodeset v(xdut.xcbias.xlrq.vc)=1.37 v(xdut.xcbias.xlrq.vd1)=0.43 v(xdut.xcbias.xlrq.mx)={(1-tab_rq)*0.94} v(xdut.xcbias.xlrq.my)={tab_rq*0.94}

@@ -185,7 +185,7 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 
 Most of the channel's benches used to spend their time in the operating point: the kit's PSP MOS and VBIC models take no limited Newton steps, so from all zeros the first step threw every node that a current feeds far out of range, and ngspice fell back on some 600 iterations of gmin stepping, about 4 s of CPU for every analysis. `benches/nodeset.inc` and the code-dependent lines of `benches/static_code.inc` now start each bias line, reference diode, tail, quad base level and logic output near its settled level, as a linear function of vdd or of the code. The nodesets steer the solver only: at tt the ac bench gave the same levels within 0.3 µV and the push bench the same figures within 1e-5 (runs on one copy of the circuits, with and without them). Every state converges directly, in about 27 iterations, at tt, slow_cold and fast_cold; at slow_hot and fast_hot, and at the push bench's low supply, the operating point still falls back on gmin stepping, because there the VBIC's self-heating fails from a start as little as 20 mV off (`doc/failures.md`). The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a burst of 0.8 ns: at tt its phases moved by at most 0.09° and at slow_cold by at most 0.26° against the old 1 ns windows, and its run fell from 925 to 515 CPU seconds at slow_cold. The testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance (2.9 instead of 4.1 CPU minutes at tt).
 
-The table gives the run time in seconds of each bench that had finished, at each corner, in a clean-clone run of `.ci/run` with an empty HOME on commit 7fd7f0f (`make times`), taken from the times at which each deck and its log were written. That machine carried a load of 12 to 15 on 8 cores from other simulations at the same time, so the times are about twice those of an unloaded run. The run had not reached main, model, testpin and the planted faults when this was written, and its whole-run CPU total is not known yet; `.ci/run` prints it at its end (`ci: CPU time of the run`). At slow_cold the new quad base levels and level shifter put the operating point back on gmin stepping in this run, which is why ac and push take three times longer there than at tt.
+The table gives the run time in seconds of each bench that had finished, at each corner, in a clean-clone run of `.ci/run` with an empty HOME on commit 7fd7f0f (`make times`), taken from the times at which each deck and its log were written. That machine carried a load of 12 to 15 on 8 cores from other simulations at the same time, so the times are about twice those of an unloaded run. The run had not reached main, model, testpin and the planted faults when this was written, and its whole-run CPU total is not known yet; `.ci/run` prints it at its end (`ci: CPU time of the run`). At slow_cold the new level shifter put the operating point back on gmin stepping in this run, which is why ac and push take three times longer there than at tt; nodesets on the shifters' latches, buffers and cascode bias, added after it, bring slow_cold back to about 25 iterations (the ac deck of that run at tt, slow_cold and fast_cold, four states each).
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|

@@ -181,3 +181,9 @@ Fix: lv pull-downs under hv cascodes. A first version, with its cascode gate on 
 With the buffered outputs, both test switches and both polarity switches came on while vdd rose ahead of vdd_dig. The seq bench then stopped at fast_cold with "timestep too small" at 1.14 us, and an lv device in the core saw 1.20 V at slow_cold.
 
 Fix: the guard's nodig resets every shifter output low while vdd_dig is absent.
+
+## New level shifter off the nodesets
+
+The level shifter's new latch, buffers and cascode bias had no nodesets, and at slow_cold every operating point of the ac bench went back to gmin stepping (three of three in a CI run of commit 7fd7f0f).
+
+Fix: static_code.inc starts each shifter's latch and buffer nodes in the state of its input and its cascode gate near 1.37 V. The ac deck of that run then converged directly in 23 to 27 iterations in four states at tt, slow_cold and fast_cold; slow_hot and fast_hot still fall back on gmin stepping.
