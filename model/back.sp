@@ -25,8 +25,10 @@ Rinn rf_in_n 0 50
 Rload rf_out 0 50
 
 * Each weight pair gives g of I at w and of Q at 15 - w, then the test-pin
-* current of each path with its route on, from one parse of the netlist.
-* The bench runs the weights in two decks side by side.
+* current of each path with its route on. Each route is set through its
+* parameter and a reset, so that the route latch's nodeset matches it; an
+* operating point with the latch started in the other state failed gmin and
+* source stepping. The bench runs the weights in two decks side by side.
 .control
 set colsi = ( )
 set colsq = ( )
@@ -49,16 +51,18 @@ while w < WSTOP
   alter @vaqn[acmag] = 0.5
   ac lin 19 38e9 47e9
   set colsq = ( {$curplot}.v(rf_out) $colsq )
-  alter vrti dc = VDD_DIG
+  alterparam tab_ri = 1
+  reset
   op
   let pin_ua = -i(vtp) * 1e6
   echo pin_current 0 $&w $&pin_ua
-  alter vrti dc = 0
-  alter vrtq dc = VDD_DIG
+  alterparam tab_ri = 0
+  alterparam tab_rq = 1
+  reset
   op
   let pin_ua = -i(vtp) * 1e6
   echo pin_current 1 $&other $&pin_ua
-  alter vrtq dc = 0
+  alterparam tab_rq = 0
   let w = w + 1
 end
 wrdata BACK_TXT $colsi $colsq
