@@ -28,3 +28,25 @@
 .nodeset v(xdut.xcbias.vrep)={1.35-0.45*(vdd-2.5)} v(xdut.xcbias.ncas)={2.19+0.76*(vdd-2.5)}
 .nodeset v(xdut.xcbias.nodig)=0.08 v(xdut.xcbias.ndl)=0.08
 .nodeset v(xdut.nva)={vdd-0.08} v(xdut.nvb)={vdd-0.48}
+
+* HBT thermal nodes at ambient. At the junction start of an operating point
+* ngspice puts every VBIC at its critical Vbe, several mA, and at 85 C the
+* self-heating node then runs away to NaN; held at 0 while the nodesets hold,
+* it rises to its 1 to 25 K once the bias has settled.
+.nodeset v(xdut.xlca.xq1.t)=0 v(xdut.xlca.xq2.t)=0 v(xdut.xlca.xq3.t)=0 v(xdut.xlca.xq4.t)=0
+.nodeset v(xdut.xlca.xqc1.t)=0 v(xdut.xlca.xqc2.t)=0 v(xdut.xlca.xqr.t)=0
+.nodeset v(xdut.xcbias.xqr.t)=0
+.nodeset v(xdut.xcore.xqin1.t)=0 v(xdut.xcore.xqin2.t)=0 v(xdut.xcore.xqin3.t)=0 v(xdut.xcore.xqin4.t)=0
+.nodeset v(xdut.xcore.xqin5.t)=0 v(xdut.xcore.xqin6.t)=0 v(xdut.xcore.xqis1.t)=0 v(xdut.xcore.xqis2.t)=0
+.nodeset v(xdut.xcore.xqis3.t)=0 v(xdut.xcore.xqis4.t)=0 v(xdut.xcore.xqis5.t)=0 v(xdut.xcore.xqis6.t)=0
+.nodeset v(xdut.xcore.xqqn1.t)=0 v(xdut.xcore.xqqn2.t)=0 v(xdut.xcore.xqqn3.t)=0 v(xdut.xcore.xqqn4.t)=0
+.nodeset v(xdut.xcore.xqqn5.t)=0 v(xdut.xcore.xqqn6.t)=0 v(xdut.xcore.xqqs1.t)=0 v(xdut.xcore.xqqs2.t)=0
+.nodeset v(xdut.xcore.xqqs3.t)=0 v(xdut.xcore.xqqs4.t)=0 v(xdut.xcore.xqqs5.t)=0 v(xdut.xcore.xqqs6.t)=0
+.nodeset v(xdut.xdrv.xq1.t)=0 v(xdut.xdrv.xq2.t)=0 v(xdut.xdrv.xq3.t)=0 v(xdut.xdrv.xq4.t)=0
+.nodeset v(xdut.xdrv.xqc1.t)=0 v(xdut.xdrv.xqc2.t)=0 v(xdut.xdrv.xqr.t)=0
+
+* Core bases and collector lines, and the driver's base reference; with the
+* thermal nodes these let 85 C converge directly as well
+.nodeset v(xdut.i_p)=1.345 v(xdut.i_n)=1.345 v(xdut.q_p)=1.345 v(xdut.q_n)=1.345 v(xdut.vb)=1.345
+.nodeset v(xdut.ps_p)={vdd-0.037} v(xdut.ps_n)={vdd-0.037}
+.nodeset v(xdut.xdrv.vbr)=1.37 v(xdut.xdrv.vbq)=1.34 v(xdut.xdrv.er)=0.5

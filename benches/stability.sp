@@ -24,11 +24,24 @@ save rf_in_p rf_in_n rf_out
 let k = 0
 while k < 16
   alterparam st = $&k
+  alterparam port = 1
+  reset
   set cols = ( )
+  * One parse a state; the ports take turns through the sources' ac levels
   let p = 1
   while p < 4
-    alterparam port = $&p
-    reset
+    alter @iz1[acmag] = 0
+    alter @iz2[acmag] = 0
+    alter @iz3[acmag] = 0
+    if p = 1
+      alter @iz1[acmag] = 1
+    end
+    if p = 2
+      alter @iz2[acmag] = 1
+    end
+    if p = 3
+      alter @iz3[acmag] = 1
+    end
     ac dec 20 1e9 223.8721139e9
     set cols = ( $cols {$curplot}.v(rf_in_p) {$curplot}.v(rf_in_n) {$curplot}.v(rf_out) )
     let p = p + 1
