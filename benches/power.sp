@@ -25,7 +25,10 @@ Rc1 sc1 code1 50
 Rc2 sc2 code2 50
 Rc3 sc3 code3 50
 
-.options method=gear
+* XSPICE cuts trtol to 1; the power is an average over 4.5 ns of settled
+* current, which moved by under 0.001 mW at tt with trtol 7 and reltol 1e-3,
+* in a third of the time
+.options method=gear xtrtol=7 reltol=1e-3
 .control
 save v(vsup) v(vdig) i(vsup) i(vdig) i(vtp)
 tran 0.1n 330n 0 0.5n

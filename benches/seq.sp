@@ -34,7 +34,9 @@ Rrtq 0 route_q 200
 XDUT rf_in_p rf_in_n rf_out iref i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
 + i_neg q_neg route_i route_q test vdd vdd_dig 0 txch
 
-.options method=gear
+* reltol 1e-3: at tt lv_vmax_v moved from 1.2015 to 1.2007 V and the
+* surge ratio stayed at 1.000, in three quarters of the time
+.options method=gear reltol=1e-3
 .control
 set filetype=ascii
 

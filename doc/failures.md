@@ -136,9 +136,23 @@ Fix: the bench stops on ngspice's errors, aborts, interruptions and failed conve
 
 ## Every operating point through gmin stepping
 
-Every operating point of the channel took about 4 s of CPU, because ngspice's direct Newton failed and dynamic gmin stepping then took some 590 iterations. The ac, push, s22, stability and model benches solve one for each analysis, so most of their time went here. The cause is that the kit's PSP MOS (OSDI) and VBIC models take no limited Newton steps. From all zeros, the first step throws every node that a current feeds (an hv NMOS diode under a 100 uA source, a mirror gate line, a cascode stack, a CMOS drive or latch output) to about I/gmin, some 1e8 V, and the iteration wanders or turns to NaN. A single hv NMOS diode under 100 uA needed 470 iterations. At 85 C the VBIC self-heating model adds its own NaN ("temperature limiting function received NaN") unless the collector and the thermal node start near their levels, and a quad emitter that starts 20 mV off can still fail.
+Every operating point of the channel took about 4 s of CPU, because ngspice's direct Newton failed and dynamic gmin stepping then took some 590 iterations. The ac, push, s22, stability and model benches solve one for each analysis, so most of their time went here. The cause is that the kit's PSP MOS (OSDI) and VBIC models take no limited Newton steps. From all zeros, the first step throws every node that a current feeds (an hv NMOS diode under a 100 uA source, a mirror gate line, a cascode stack, a CMOS drive or latch output) to about I/gmin, some 1e8 V, and the iteration wanders or turns to NaN. A single hv NMOS diode under 100 uA needed 470 iterations.
 
-Fix: nodesets on the bias lines, the reference diodes, the tails, the quad base levels and the logic outputs (benches/nodeset.inc and benches/static_code.inc), each a linear function of vdd, or of the code. They steer the solver only: the ac bench gave the same levels to 0.3 uV and push the same figures to the fifth digit at tt. Every state now converges directly in about 27 iterations at tt, slow_cold and fast_cold. At slow_hot and fast_hot, and at the push bench's low supply at tt, the operating point still falls back on gmin stepping: even nodesets on every node at its exact value did not converge directly there, because the VBIC's internal nodes cannot be set. Options tried without a direct solution at the hot corners: itl1=500, copynodesets, nodesets on every HBT's thermal node and quad emitter.
+Fix: nodesets on the bias lines, the reference diodes, the tails, the quad base levels and the logic outputs (benches/nodeset.inc and benches/static_code.inc), each a linear function of vdd, or of the code. They steer the solver only: the ac bench gave the same levels to 0.3 uV and push the same figures to the fifth digit at tt. Every state then converged directly in about 27 iterations at tt, slow_cold and fast_cold.
+
+## Hot corners still through gmin stepping
+
+At slow_hot and fast_hot every operating point still fell back, and after the first NaN of a run the later ones went through (in the ngspice source read, the temperature limiter zeroes a NaN only the first time in a process), so dynamic gmin stepping failed too and true gmin or source stepping took over: 38 s an operating point at slow_hot and up to 150 s at fast_hot. The ac bench took 684 s at slow_hot, and one at fast_hot ran out of its time-out.
+
+Cause, found on a deck of one npn13G2 fed 10 uA at its base: it fails direct Newton at 85 C with no other device, and at -40, 0, 40 and 70 C too, but not at 27, 50 or 60 C, so the path is chaotic. At the junction start ngspice sets every VBIC to its critical Vbe with Vbc at minus that, some 20 mA and 40 mW, which the thermal resistance (about 11 kK/W for Nx = 1) turns into several hundred kelvin on the thermal node; the limiter then lets the temperature climb 100 K an iteration until a term turns to NaN. A nodeset on the thermal node holds it while the nodesets hold, and once the bias has settled it rises only to its 1 to 25 K.
+
+Fix: nodesets at 0 on the thermal node of every HBT, and on the core's bases, collector lines and the driver's base reference (benches/nodeset.inc). The ac bench at slow_hot went from 684 s to 84 s with the same figures (RMS phase 4.62584 deg, RMS gain 0.67905 dB), and at tt its states moved by at most 6e-7 V. Nodesets that were also on the bottom pairs' collectors, or on both the base and the emitter of an HBT, stopped direct Newton even at tt, and no linear function of the supplies holds the base levels at both hot corners, because they move about 90 mV with temperature, which a nodeset cannot read.
+
+## Push bench through gmin stepping at its other supply
+
+The push bench moves vdd to 2.375 and 2.625 V at every corner, and at the supply that is not the corner's own every operating point fell back (16 of 16 at tt, slow_cold and fast_cold in the clean-clone run of b33705b). The nodesets' slopes had been fitted over the corners, where the low supply comes with the slow process, so a reference diode's level fell 1 V for each volt of supply although at a fixed process it does not move at all: at tt and 2.375 V the three reference outputs started 0.12 V high, and at slow_cold and 2.625 V 0.25 V low.
+
+Fix: each level moves with vdd by its slope at a fixed process (0 or 1, from two runs at tt), and with the process through vdd_dig, which sets the corner and which the push bench leaves alone. At each corner's own supplies the nodesets are those of before. Checked with one process a state at states 0, 4 and 9, every corner and 2.375, 2.5 and 2.625 V: every one converges directly except fast_hot in states 0 and 4, where one DAC is off; those take clean dynamic gmin stepping (about 13 s). There the dead cell's bases need no nodeset, while at slow_hot they need one, and no value served both.
 
 ## Output match lost with a pad
 
