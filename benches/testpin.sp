@@ -23,10 +23,10 @@ Vc2 code2 0 0
 Vc3 code3 0 0
 
 * ngspice cuts trtol to 1 once XSPICE devices are present; the pin is read at
-* DC before each edge, and at 7 err_ratio moved by 0.0001 at tt (4 to 3 CPU minutes);
-* reltol 1e-3 in place of the configuration's 1e-4 moved it by 0.00005 at tt and
-* halved the run again (the printed settling time moves by about 0.5 ns with it)
-.options method=gear xtrtol=7 reltol=1e-3
+* DC before each edge, and at 7 err_ratio moved by 0.0001 at tt (4 to 3 CPU minutes).
+* The configuration's reltol of 1e-4 stays: at 1e-3 the run halved at tt, but
+* at slow_hot it stopped with the timestep too small in an LCA HBT at 76.6 ns.
+.options method=gear xtrtol=7
 .control
 save vtp test xdut.xcore.its xdut.xcore.qts xdut.xcore.itn xdut.xcore.qtn
 tran 0.2n 960n 0 2n

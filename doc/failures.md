@@ -154,6 +154,12 @@ The push bench moves vdd to 2.375 and 2.625 V at every corner, and at the supply
 
 Fix: each level moves with vdd by its slope at a fixed process (0 or 1, from two runs at tt), and with the process through vdd_dig, which sets the corner and which the push bench leaves alone. At each corner's own supplies the nodesets are those of before. Checked with one process a state at states 0, 4 and 9, every corner and 2.375, 2.5 and 2.625 V: every one converges directly except fast_hot in states 0 and 4, where one DAC is off; those take clean dynamic gmin stepping (about 13 s). There the dead cell's bases need no nodeset, while at slow_hot they need one, and no value served both.
 
+## Testpin stopped at slow_hot with a looser reltol
+
+With reltol 1e-3 in place of the configuration's 1e-4, the testpin bench ran in half the time at tt with err_ratio moved by 0.00005, but in the clean-clone run of e569558 it stopped at slow_hot 76.6 ns into its transient, with the timestep too small in the LCA's input HBT (q.xdut.xlca.xq1), and every row of the bench had no value there.
+
+Fix: the testpin bench keeps reltol 1e-4 (with trtol 7). The same change on the stress bench moved its output levels by up to 0.5 dB at tt, so that bench keeps 1e-4 too.
+
 ## Output match lost with a pad
 
 With 50 fF added from rf_out to ground, as a bond pad adds it, the output S22 rose to -6.1 dB at tt, against the specification's -8 dB, because the balun's secondary was already tuned by a 50 fF MIM at the output.
