@@ -20,54 +20,40 @@ Every DAC unit in the phase shifter is steered either into its signal Gilbert ce
 
 ## Results
 
-This release brings the verification within its CPU budget and mends what a review of the finished channel found (doc/design_review.rst, B1 to B10). The quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad. In the clean-clone CI run of commit 7fd7f0f (extracted core, other blocks as schematic transistors), the benches that had finished gave:
+This release makes the verification cheaper and mends what a review of the finished channel found (doc/design_review.rst, B1 to B10). The quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad. The operating point now converges directly at the hot corners too, and a whole CI run needs about 203 CPU minutes, still over the target of 120 (Run time, below).
+
+Every figure in the table comes from the clean-clone CI run of commit cc642f4 (`.ci/run` with an empty HOME, on 2026-12-21). In it every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The run ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, every row at every corner and its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`), and in SIGNOFF OPEN for `signoff/lca.toml` and `signoff/driver.toml`, whose drawn-gain rows wait for those blocks' layouts. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Channel gain at 42.5 GHz (dB) | ≥ 6 | 17.59 | 15.98 | | 22.45 | |
-| RMS phase error, 40 to 45 GHz (°) | ≤ 12 | 2.28 | 6.09 | | 3.99 | |
-| RMS gain error, 40 to 45 GHz (dB) | ≤ 1.5 | 0.61 | 0.79 | | 0.62 | |
-| Supply pushing, gain / phase (dB / °) | ≤ 0.5 / 4 | | 0.12 / 1.61 | | 0.03 / 0.88 | |
-| Output S22, without / with a 50 fF pad (dB) | ≤ −8 at tt | −8.81 / −8.85 | | | | |
-| mu over 1 to 100 GHz / 1 to 200 GHz / 30 to 100 GHz | ≥ 1 | 1.063 / 1.037 / 1.37 | | | | |
-| Common-mode ring, late over early (project row) | ≤ 0.5 | 0.0008 | | | | |
-| Bottom-pair Vbc, settled, worst state (V) | < 0.15 | −0.18 | +0.09 | −0.06 | −0.32 | |
-| Mission full scale, 15 units (mA) | | 2.93 | 2.96 | 2.88 | 2.85 | |
-
-The empty cells had not finished when this was written; the channel's configuration judges every row at every corner in CI. The figures below them are from the CI run of commit 8d660ed, before these changes, and stand for the rows that the changes leave alone: the decode table, the model and the controller's flow were not regenerated. The lca and driver configurations end in SIGNOFF OPEN, with only their drawn-gain rows open (signoff/pending), until those blocks are drawn; their schematic items hold the channel's gain at every corner.
-
-Every figure below comes from the CI run of commit 8d660ed: `.ci/run` on a clean clone with an empty HOME, on 2026-12-20, which ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, with its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`). In that run every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The figure in brackets is the same bench with the core's schematic instead (`signoff sim signoff/txch.toml BENCH --corner C --schematic`, run once outside CI on commit a08aebf, whose circuits are those of this commit), which carries no wiring inside the core. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
-
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| Channel gain at 42.5 GHz (dB) | ≥ 6 | 16.2 (14.8) | 14.4 (13.7) | 9.9 (9.9) | 21.3 (18.8) | 16.5 (14.4) |
-| RMS phase error, 40 to 45 GHz (°) | ≤ 12 | 2.27 (3.27) | 6.07 (7.18) | 4.58 (5.70) | 3.99 (3.88) | 4.78 (4.19) |
-| RMS gain error, 40 to 45 GHz (dB) | ≤ 1.5 | 0.61 (0.67) | 0.79 (0.85) | 0.68 (0.73) | 0.62 (0.64) | 0.57 (0.59) |
-| Supply pushing, gain (dB) | ≤ 0.5 | 0.08 (0.06) | 0.12 (0.10) | 0.14 (0.12) | 0.04 (0.03) | 0.06 (0.04) |
-| Supply pushing, phase (°) | ≤ 4 | 1.26 (1.30) | 1.55 (1.63) | 1.95 (2.08) | 0.84 (0.82) | 1.09 (1.08) |
-| Output S22, 40 to 45 GHz (dB) | ≤ −8 at tt | −13.3 (−13.2) |  |  |  |  |
-| Stability factor mu, 1 to 100 GHz | ≥ 1 | 1.063 (1.063) | 1.063 (1.063) | 1.063 (1.063) | 1.063 (1.063) | 1.063 (1.063) |
-| Power (mW) | ≤ 100 at tt | 77.5 (77.5) |  |  |  |  |
-| Largest HBT Vce at −3 dBm output (V) | ≤ 1.6 | 1.34 (1.34) | 1.22 (1.22) | 1.28 (1.28) | 1.43 (1.43) | 1.48 (1.48) |
-| Test-pin error, share of the allowance | ≤ 1 | 0.12 (0.12) | 0.14 (0.14) | 0.20 (0.20) | 0.14 (0.14) | 0.13 (0.13) |
-| Main function, worst phase step error (°) | ≤ 20 | 1.44 (4.16) | 9.71 (9.38) | 6.10 (3.97) | 5.29 (4.08) | 9.52 (6.46) |
-| Model against transistors, largest phase difference (°) | ≤ 3 | 0.21 | 0.26 | 0.30 | 0.09 | 0.16 |
+| Channel gain at 42.5 GHz (dB) | ≥ 6 | 17.59 | 15.98 | 11.37 | 22.45 | 17.63 |
+| RMS phase error, 40 to 45 GHz (°) | ≤ 12 | 2.28 | 6.09 | 4.63 | 3.99 | 4.78 |
+| RMS gain error, 40 to 45 GHz (dB) | ≤ 1.5 | 0.61 | 0.79 | 0.68 | 0.62 | 0.57 |
+| Supply pushing, gain (dB) | ≤ 0.5 | 0.07 | 0.12 | 0.14 | 0.03 | 0.05 |
+| Supply pushing, phase (°) | ≤ 4 | 1.33 | 1.61 | 1.95 | 0.88 | 1.14 |
+| Output S22, without / with a 50 fF pad (dB) | ≤ −8 at tt | −8.81 / −8.85 |  |  |  |  |
+| mu over 1 to 100 / 1 to 200 / 30 to 100 GHz | ≥ 1 | 1.062 / 1.037 / 1.37 | 1.062 / 1.031 / 1.40 | 1.062 / 1.031 / 1.41 | 1.063 / 1.045 / 1.34 | 1.063 / 1.045 / 1.34 |
+| Common-mode ring, late over early | ≤ 0.5 | 0.0008 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
+| Power (mW) | ≤ 100 at tt | 89.2 |  |  |  |  |
+| Largest HBT Vce at −3 dBm output (V) | ≤ 1.6 | 1.36 | 1.24 | 1.31 | 1.44 | 1.50 |
+| Test-pin error, share of the allowance | ≤ 1 | 0.129 | 0.128 | 0.177 | 0.169 | 0.156 |
+| Main function, worst phase step error (°) | ≤ 20 | 1.85 | 9.50 | 4.04 | 5.01 | 9.40 |
+| Main bench, phase drift within a window (°) | ≤ 1 | 0.37 | 0.06 | 0.13 | 0.11 | 0.11 |
+| Model against transistors, phase (°) | ≤ 3 | 0.21 | 0.25 | 0.30 | 0.09 | 0.15 |
 | Logic bench failures | 0 | 0 |  |  |  |  |
 | Controller output bits unknown after reset | 0 | 0 |  |  |  |  |
-| Controller setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 1.58 |  |  |  |  |
-| Controller hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.10 |  |  |  |  |
+| Controller setup / hold slack, 5 % derate (ns) | ≥ 0 | 2.28 / 0.10 |  |  |  |  |
 | Controller routing violations | 0 | 0 |  |  |  |  |
-| Largest lv MOS voltage at power-up, either order (V) | ≤ 1.5 | 1.20 (1.20) | 1.08 (1.08) | 1.08 (1.08) | 1.32 (1.32) | 1.32 (1.32) |
-| DAC current peak at power-up, over settled | ≤ 1.1 | 1.00 (1.00) | 1.00 (1.00) | 1.00 (1.00) | 1.00 (1.00) | 1.00 (1.00) |
-| Common-mode ring after a kick, late over early | < 1 | 0.47 (0.47) | 0.54 (0.54) | 0.54 (0.54) | 0.40 (0.40) | 0.41 (0.41) |
-| Stability factor mu, 1 to 200 GHz | ≥ 1 | 1.014 (1.014) | 1.011 (1.011) | 1.012 (1.012) | 1.017 (1.017) | 1.017 (1.017) |
-| Reference-loop phase margin (°) | ≥ 45 | 81.1 (83.5) | 80.9 (83.4) | 82.7 (84.3) | 81.6 (84.2) | 82.0 (84.0) |
-| QAF quadrature at 42.5 GHz, core at a mean code (°) | ±1 at tt | 0.01 (−2.80) |  |  |  |  |
-| QAF amplitude at 42.5 GHz, core at a mean code (dB) | ±0.2 at tt | 0.00 (0.54) |  |  |  |  |
+| Largest lv MOS voltage at power-up (V) | ≤ 1.5 | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 |
+| DAC current peak at power-up, over settled | ≤ 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Reference-loop phase margin (°) | ≥ 45 | 81.1 | 80.9 | 82.8 | 81.6 | 82.0 |
+| QAF quadrature / amplitude at 42.5 GHz (° / dB) | ±1 / ±0.2 at tt | −0.03 / 0.007 |  |  |  |  |
+| Bottom-pair Vbc, settled, worst state (V) | < 0.15 | −0.18 | +0.09 | −0.06 | −0.32 | −0.47 |
+| Mission full scale, 15 units (mA) |  | 2.93 | 2.96 | 2.88 | 2.85 | 2.83 |
 
-The rows from "Largest lv MOS voltage" down are the project's own. The QAF, the driver's input coil and the decode table are centred on the extracted core, so the QAF rows miss on the core's schematic (−2.8° and 0.54 dB), as expected: the schematic lacks the 6 fF of input wiring that the QAF was tuned with. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.23° and 3.72° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.07° at slow_cold) and its gain (row channel_gain_extracted, worst 9.95 dB at slow_hot) at every corner. The model row runs on the extracted core only. The logic bench, the reset test and the flow have no process corner, and their figures stand under tt. The model agrees with the whole channel within 0.30° in phase and 0.06 dB in gain at every corner. The logic bench passes its 268 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 1.58 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner) with the 5 % derate, and no routing violation. The planted faults are caught: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row at every corner, an I/Q exchange at the channel's top level by the model agreement row (170.6° to 172.9° between the model and the channel, at every corner), a cleared polarity bit in the decode table by the logic bench (3 failures, state 6 at each frequency), and a via left out of the DAC array by LVS. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
+The specification's rows are gain, the RMS errors, supply pushing, S22 without a pad, mu over 1 to 100 GHz, power, HBT Vce, the test pin, the main function, the model agreement, the logic bench, the reset test and the flow. The project adds S22 with a pad, mu to 200 GHz, the common-mode ring, the main bench's drift, the power-up rows, the reference loop and the QAF; mu over 30 to 100 GHz, Vbc and the mission full scale are printed, not judged. The QAF, the driver's input coil and the decode table are centred on the extracted core; the decode table and the model's tt table were not regenerated after this release's changes to the quad base lines and the driver, and the rows above hold with them. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.24° and 3.74° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.09° at slow_cold) and its gain (row channel_gain_extracted, worst 11.37 dB at slow_hot) at every corner. The model agrees with the whole channel within 0.30° in phase and 0.05 dB in gain at every corner. The logic bench passes its 273 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 2.28 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner, where the flow's hold margin is 0.10 ns) with the 5 % derate, and no routing violation. The planted faults are caught, each by a copy of its row at tt: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row (err_ratio 2.32), an I/Q exchange at the channel's top level by the model agreement row (171.7° between the model and the channel), a cleared polarity bit in the decode table by the logic bench (3 failures), and a via left out of the DAC array by LVS. The lca and driver configurations end in SIGNOFF OPEN, with only their drawn-gain rows open (signoff/pending) until those blocks are drawn; their schematic items hold the channel's gain at every corner. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
 
-Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.46 to 0.50 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.4 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 14 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage (the core's reference half-switch, its gate at the vdd_dig level while its source is still low). mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where |S21| is about 2e-4 and mu is 1/|S22| of the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) meet every row.
+Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.45 to 0.49 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.5 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 13 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage. mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where mu is set by the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) met every row; the fifth, high vdd with low vdd_dig, was added with the level shifter and is run by `make crossed`, but has not been run yet.
 
 ## Drawn core
 
@@ -130,7 +116,7 @@ make typical
 make check
 ```
 
-Both go through the same prerequisite, `make all`, which builds the controller for ngspice, the decode table for the benches and every drawn block's GDS, so `make typical` works on a fresh clone; it prints its progress and takes about 10 minutes on one core (ac 46 s and main 9.5 minutes at tt in the runs of commit 7fd7f0f). `make help` lists every target with a one-line note. `make check` installs the Python packages, builds everything (`make all`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, `vsps_core.toml`, the drawn core's DRC, LVS and its own rows, and `lca.toml` and `driver.toml`, which hold the channel's gain with the LCA or the driver drawn and extracted. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`. `make logic` runs the logic bench and the reset test, and `make flow` the controller's flow. `make model-table` rebuilds `model/txch_tt.tab` from the model bench and the compression curve at tt (`make compression`, about 13 CPU minutes in all). `make datasheet RUN=DIR NAME="..."` redraws the datasheet's plots from a whole run's spec folder (for CI, build/signoff/txch/spec), `python3 scripts/model_sweep.py` prints the states' output 1 dB points from the model, and `make beam` draws the datasheet's beam patterns from it. The datasheet is `doc/datasheet.md`.
+Both go through the same prerequisite, `make all`, which builds the controller for ngspice, the decode table for the benches and every drawn block's GDS, so `make typical` works on a fresh clone; it prints its progress and took 21 minutes of wall time and 12 CPU minutes from a fresh clone with an empty HOME on commit 7fd7f0f, on a loaded machine (ac 45 s and main about 15 minutes of CPU at tt in the CI run of cc642f4). `make help` lists every target with a one-line note. `make check` installs the Python packages, builds everything (`make all`), runs the Python and RTL tests, and then `signoff run` on each configuration in `signoff/`: `txch.toml`, the whole channel with the core extracted, `vsps_core.toml`, the drawn core's DRC, LVS and its own rows, and `lca.toml` and `driver.toml`, which hold the channel's gain with the LCA or the driver drawn and extracted. While designing, run one bench at one corner with `signoff sim signoff/txch.toml BENCH --corner tt` (add `--schematic` for the core's schematic). `make table` sweeps the weight pairs at tt on the extracted core and writes a new `rtl/phase_table.svh` (about 25 CPU minutes), `make crossed` runs the short benches at the crossed corners of `doc/crossed_corners.md`, and `make picture` redraws `doc/vsps_core.png`. `make logic` runs the logic bench and the reset test, and `make flow` the controller's flow. `make model-table` rebuilds `model/txch_tt.tab` from the model bench and the compression curve at tt (`make compression`, about 13 CPU minutes in all). `make datasheet RUN=DIR NAME="..."` redraws the datasheet's plots from a whole run's spec folder (for CI, build/signoff/txch/spec), `python3 scripts/model_sweep.py` prints the states' output 1 dB points from the model, and `make beam` draws the datasheet's beam patterns from it. The datasheet is `doc/datasheet.md`.
 
 ## Ports
 
@@ -183,16 +169,29 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 
 ## Run time
 
-Most of the channel's benches used to spend their time in the operating point: the kit's PSP MOS and VBIC models take no limited Newton steps, so from all zeros the first step threw every node that a current feeds far out of range, and ngspice fell back on some 600 iterations of gmin stepping, about 4 s of CPU for every analysis. `benches/nodeset.inc` and the code-dependent lines of `benches/static_code.inc` now start each bias line, reference diode, tail, quad base level and logic output near its settled level, as a linear function of vdd or of the code. The nodesets steer the solver only: at tt the ac bench gave the same levels within 0.3 µV and the push bench the same figures within 1e-5 (runs on one copy of the circuits, with and without them). Every state converges directly, in about 27 iterations, at tt, slow_cold and fast_cold; at slow_hot and fast_hot, and at the push bench's low supply, the operating point still falls back on gmin stepping, because there the VBIC's self-heating fails from a start as little as 20 mV off (`doc/failures.md`). The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a burst of 0.8 ns: at tt its phases moved by at most 0.09° and at slow_cold by at most 0.26° against the old 1 ns windows, and its run fell from 925 to 515 CPU seconds at slow_cold. The testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance (2.9 instead of 4.1 CPU minutes at tt).
+Most of the channel's benches used to spend their time in the operating point. The kit's PSP MOS and VBIC models take no limited Newton steps, so from all zeros the first step threw every node that a current feeds far out of range; at 85 °C, in addition, ngspice starts every VBIC at its critical Vbe, some 20 mA, and the self-heating node runs away to NaN. ngspice then fell back on gmin stepping, and at the hot corners on true gmin or source stepping, from 4 s to 150 s of CPU for every analysis. `benches/nodeset.inc` and the code-dependent lines of `benches/static_code.inc` now start each bias line, reference diode, tail, quad base level, logic output and HBT thermal node near its settled level. Each level follows vdd as it does at a fixed process, and the process through vdd_dig, which sets the corner and which the push bench leaves alone. The nodesets steer the solver only: at tt the ac bench's states moved by at most 0.6 µV, and at slow_hot its figures were the same to six digits, in 84 s instead of 684 s. Every operating point converges directly, in about 27 iterations, at every corner and at both of the push bench's supplies, except at fast_hot in the four states where one DAC is off, which take about 13 s of dynamic gmin stepping (`doc/failures.md`).
 
-The table gives the run time in seconds of each bench that had finished, at each corner, in a clean-clone run of `.ci/run` with an empty HOME on commit 7fd7f0f (`make times`), taken from the times at which each deck and its log were written. That machine carried a load of 12 to 15 on 8 cores from other simulations at the same time, so the times are about twice those of an unloaded run. The run had not reached main, model, testpin and the planted faults when this was written, and its whole-run CPU total is not known yet; `.ci/run` prints it at its end (`ci: CPU time of the run`). At slow_cold the new level shifter put the operating point back on gmin stepping in this run, which is why ac and push take three times longer there than at tt; nodesets on the shifters' latches, buffers and cascode bias, added after it, bring slow_cold back to about 25 iterations (the ac deck of that run at tt, slow_cold and fast_cold, four states each).
+The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a burst of 0.8 ns, and the testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance. The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
+
+The table gives the run time in seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit cc642f4, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; the model bench runs four decks side by side, so its CPU time is about three times the figure). That run needed 203 CPU minutes in all and 35 minutes (`ci: CPU time of the run`). This is still over the target of 120 CPU minutes (signoff/pending, verification-time): the main bench takes about 74 CPU minutes (36 %) of it, because in each 0.8 ns burst the truncation error holds the step near 0.8 ps and every step loads about 440 PSP devices. A looser truncation tolerance there (trtol 3) halved the bench but moved code phases by up to 2.0°, and a burst shortened to 0.6 ns saved 14 % and moved them by up to 0.26° at tt, so neither is in.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| ac | 96 | 314 | 418 | 100 | 79 |
-| push | 131 | 455 | 146 | 287 | 156 |
-| s22 | 240 | | | | |
-| stability | 333 | 317 | 313 | 213 | |
-| power | 10 | | | | |
+| ac | 45 | 43 | 43 | 45 | 141 |
+| flow | 170 |  |  |  |  |
+| logic | 9 |  |  |  |  |
+| main | 913 | 906 | 820 | 909 | 890 |
+| model | 90 | 87 | 179 | 123 | 249 |
+| power | 71 |  |  |  |  |
+| push | 79 | 82 | 84 | 86 | 218 |
+| qaf | 3 |  |  |  |  |
+| refloop | 3 | 3 | 5 | 3 | 21 |
+| s22 | 71 |  |  |  |  |
+| seq | 46 | 50 | 51 | 50 | 42 |
+| stability | 160 | 162 | 163 | 163 | 326 |
+| stress | 182 | 189 | 200 | 212 | 218 |
+| testpin | 306 | 286 | 262 | 365 | 337 |
 
-In the earlier CI run of commit 8d660ed, unloaded, main took 1,058 to 1,110 s a corner, testpin 234 to 348 s and the model bench 120 to 216 s of wall time on four decks. On single runs of this release at tt, under about half that load, main took 9.5 minutes (was 15.8 at slow_cold, now 8.6), testpin 2.9 minutes and the model bench 47 s of wall time and 2.6 CPU minutes. Each bench's time-out in `signoff/txch.toml` is set to at least three times its longest run under such a load.
+The 20 mismatch samples of the ac bench at tt took 985 s in all; the lca, driver and drawn-core configurations run the same channel bench at every corner, in 82 to 115 s of wall time each on 8 cores; the planted faults took 270 s, and logic, DRC, LVS and extraction together under a minute.
+
+Each bench's time-out in `signoff/txch.toml` stays at three times or more of its longest run on a machine loaded with 12 to 15 jobs on 8 cores.
