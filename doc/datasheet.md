@@ -2,7 +2,7 @@
 
 causeway-beam is one transmit channel of a 40 to 45 GHz phased-array radar chip on IHP SG13G2. It takes a differential signal from the on-chip feed network, shifts its phase to one of 16 states 22.5° apart, and drives a single-ended 50 Ω output. A 4-bit code on a SystemVerilog controller selects the state, and a DC test mode lets a production tester check every DAC setting through one test pin.
 
-Every figure below names its source. Transistor figures come from the CI run of commit 8d660ed (`.ci/run` on a clean clone with an empty HOME), in which every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), and the other blocks as schematic transistors with lumped coils and balun. Figures in brackets are the same benches with the core's schematic, run once outside CI on commit a08aebf, whose circuits are those of this release. Figures marked "model" come from the real-number model with its tt table.
+Every figure below names its source. Transistor figures come from the CI run of commit cc642f4 (`.ci/run` on a clean clone with an empty HOME), in which every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), and the other blocks as schematic transistors with lumped coils and balun. Figures marked "model" come from the real-number model with its tt table.
 
 ## Function
 
@@ -60,21 +60,21 @@ Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 8
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Gain at 42.5 GHz, mean of the states (dB) | ≥ 6 | 16.2 (14.8) | 14.4 (13.7) | 9.9 (9.9) | 21.3 (18.8) | 16.5 (14.4) |
-| RMS phase error, 40 to 45 GHz (°) | ≤ 12 | 2.27 (3.27) | 6.07 (7.18) | 4.58 (5.70) | 3.99 (3.88) | 4.78 (4.19) |
-| RMS gain error, 40 to 45 GHz (dB) | ≤ 1.5 | 0.61 (0.67) | 0.79 (0.85) | 0.68 (0.73) | 0.62 (0.64) | 0.57 (0.59) |
-| Supply pushing, 2.375 to 2.625 V, gain (dB) | ≤ 0.5 | 0.08 (0.06) | 0.12 (0.10) | 0.14 (0.12) | 0.04 (0.03) | 0.06 (0.04) |
-| Supply pushing, phase (°) | ≤ 4 | 1.26 (1.30) | 1.55 (1.63) | 1.95 (2.08) | 0.84 (0.82) | 1.09 (1.08) |
-| Output S22, 40 to 45 GHz (dB) | ≤ −8 at tt | −13.3 (−13.2) | | | | |
-| Stability factor mu, 1 to 100 GHz | ≥ 1 | 1.063 (1.063) | 1.063 (1.063) | 1.063 (1.063) | 1.063 (1.063) | 1.063 (1.063) |
-| Stability factor mu, 1 to 200 GHz | ≥ 1 | 1.014 (1.014) | 1.011 (1.011) | 1.012 (1.012) | 1.017 (1.017) | 1.017 (1.017) |
-| Power, both supplies (mW) | ≤ 100 at tt | 77.5 (77.5) | | | | |
-| Largest HBT Vce at −3 dBm output (V) | ≤ 1.6 | 1.34 (1.34) | 1.22 (1.22) | 1.28 (1.28) | 1.43 (1.43) | 1.48 (1.48) |
-| Test-pin error, share of the allowance | ≤ 1 | 0.12 (0.12) | 0.14 (0.14) | 0.20 (0.20) | 0.14 (0.14) | 0.13 (0.13) |
-| Worst phase step error, logic stepping 16 codes (°) | ≤ 20 | 1.44 (4.16) | 9.71 (9.38) | 6.10 (3.97) | 5.29 (4.08) | 9.52 (6.46) |
-| Model against transistors, largest phase difference (°) | ≤ 3 | 0.21 | 0.26 | 0.30 | 0.09 | 0.16 |
+| Gain at 42.5 GHz, mean of the states (dB) | ≥ 6 | 17.6 | 16.0 | 11.4 | 22.5 | 17.6 |
+| RMS phase error, 40 to 45 GHz (°) | ≤ 12 | 2.28 | 6.09 | 4.63 | 3.99 | 4.78 |
+| RMS gain error, 40 to 45 GHz (dB) | ≤ 1.5 | 0.61 | 0.79 | 0.68 | 0.62 | 0.57 |
+| Supply pushing, 2.375 to 2.625 V, gain (dB) | ≤ 0.5 | 0.07 | 0.12 | 0.14 | 0.03 | 0.05 |
+| Supply pushing, phase (°) | ≤ 4 | 1.33 | 1.61 | 1.95 | 0.88 | 1.14 |
+| Output S22, 40 to 45 GHz, without / with a 50 fF pad (dB) | ≤ −8 at tt | −8.81 / −8.85 | | | | |
+| Stability factor mu, 1 to 100 GHz | ≥ 1 | 1.062 | 1.062 | 1.062 | 1.063 | 1.063 |
+| Stability factor mu, 1 to 200 GHz | ≥ 1 | 1.037 | 1.031 | 1.031 | 1.045 | 1.045 |
+| Power, both supplies (mW) | ≤ 100 at tt | 89.2 | | | | |
+| Largest HBT Vce at −3 dBm output (V) | ≤ 1.6 | 1.36 | 1.24 | 1.31 | 1.44 | 1.50 |
+| Test-pin error, share of the allowance | ≤ 1 | 0.13 | 0.13 | 0.18 | 0.17 | 0.16 |
+| Worst phase step error, logic stepping 16 codes (°) | ≤ 20 | 1.85 | 9.50 | 4.04 | 5.01 | 9.40 |
+| Model against transistors, largest phase difference (°) | ≤ 3 | 0.21 | 0.25 | 0.30 | 0.09 | 0.15 |
 
-The figure in the last row compares the model, built at each corner from that corner's block simulations, with the whole channel at 40, 42.5 and 45 GHz; only the extracted core was run. The largest gain difference in that comparison is 0.06 dB.
+The figure in the last row compares the model, built at each corner from that corner's block simulations, with the whole channel at 40, 42.5 and 45 GHz; only the extracted core was run. The largest gain difference in that comparison is 0.05 dB.
 
 ![Gain and phase of the 16 states at tt](plot_states.png)
 
@@ -84,7 +84,7 @@ Both plots come from the model bench's whole-channel runs in the same CI run, wh
 
 ## Mismatch
 
-Twenty fixed-seed mismatch samples of the ac bench at tt, on the extracted core, give an RMS phase error from 2.23° to 3.72° over 40 to 45 GHz, against the specification's stretch limit of 8°. The DAC units are separate devices in a common-centroid array, with bits 1 to 3 of each channel point-symmetric about the array's centre and I interleaved with Q. Bit 0 is a single unit in each channel, so the I0 and Q0 units sit as a pair half a pitch either side of the centre, and Q0 sits on the I units' checkerboard colour.
+Twenty fixed-seed mismatch samples of the ac bench at tt, on the extracted core, give an RMS phase error from 2.24° to 3.74° over 40 to 45 GHz, against the specification's stretch limit of 8°. The DAC units are separate devices in a common-centroid array, with bits 1 to 3 of each channel point-symmetric about the array's centre and I interleaved with Q. Bit 0 is a single unit in each channel, so the I0 and Q0 units sit as a pair half a pitch either side of the centre, and Q0 sits on the I units' checkerboard colour.
 
 ## Output compression
 
@@ -119,7 +119,7 @@ The model also gives the patterns of an array of these channels. The figure show
 
 Raise test_mode, and on the first rising clock edge that samples it high (edge 1) the controller starts a sequence of 32 steps. Step s shows code s/2 and routes the I signal tail (s even) or the Q signal tail (s odd) to the test pin, and it holds from edge s+1 to edge s+2. Sample each step just before the following rising edge and no sooner than 20 ns after its own edge, so run the sequence with a clock of 40 MHz or slower. The pin settles within 14 ns of each edge at every corner. Dropping test_mode frees the pin at once, even with the clock stopped.
 
-The nominal pin current of a step is the decode table's magnitude times 200 µA, so full scale is 3.0 mA. That is the test-mode current. In mission mode a unit's drain sits lower and the units carry less: the ac bench's mission full scale (dac_full_scale_ma, half the current of the 30 units) is 2.93 mA at tt, 2.96 mA at slow_cold and 2.85 mA at fast_cold on commit 7fd7f0f. The specification allows 5 % of nominal or 1 % of full scale (30 µA), whichever is larger, and the worst step uses 0.20 of that allowance (slow_hot).
+The nominal pin current of a step is the decode table's magnitude times 200 µA, so full scale is 3.0 mA. That is the test-mode current. In mission mode a unit's drain sits lower and the units carry less: the ac bench's mission full scale (dac_full_scale_ma, half the current of the 30 units) is 2.93 mA at tt, 2.96 mA at slow_cold, 2.88 mA at slow_hot, 2.85 mA at fast_cold and 2.83 mA at fast_hot on commit cc642f4. The specification allows 5 % of nominal or 1 % of full scale (30 µA), whichever is larger, and the worst step uses 0.18 of that allowance (slow_hot).
 
 ![Test-pin current error of the 32 steps at every corner](plot_testpin.png)
 
