@@ -215,7 +215,7 @@ With the specification built, the landed channel was read again as a design revi
      - At slow_hot the output 1 dB point was about -2 dBm, so the rated -3 dBm was already 0.8 dB into compression.
      - Serious
      - The driver runs at 8 mA a side (Nx = 8 pair and cascodes, a 16 mA tail), with its input coil at 220 pH and its primary tuning at 22 fF to re-centre the band; power stays under the specification's 100 mW at tt.
-     - The compression bench at its 0.25 ps step, before the output match's last change, gave an output 1 dB point of +1.31 dBm at tt, -0.21 dBm at slow_hot and +1.29 dBm at fast_cold, so the rated -3 dBm lies 2.8 dB or more under it there; slow_cold and fast_hot were not read, and the datasheet's compression figures are still those of the earlier driver.
+     - Covered. The compression bench at its 0.25 ps step on commit cc642f4 (state 0, 42.5 GHz, core extracted, run outside CI) gives an output 1 dB point of +1.2 dBm at tt, +1.9 dBm at slow_cold, -0.1 dBm at slow_hot, +1.0 dBm at fast_cold and +0.0 dBm at fast_hot, so the rated -3 dBm lies 2.9 dB or more under it at every corner; the datasheet gives the five points. Power at tt is 89.2 mW (CI run of cc642f4).
    * - B8
      - Both mu rows sat at their sweep's ends on the passive network, and the 0.10 ns hold slack equalled the flow's hold margin.
      - Minor

@@ -61,7 +61,7 @@ Beside the rows, the benches print the operating point. In state 0 the core's si
 
 `layout/vsps_core.py` draws the core with the kit's PCells and the npn13G2 of the kit's fixed cell (`make layout`, `make picture` for this picture). The four Gilbert cells sit in a row, I null, I signal, Q signal, Q null, mirrored about the centre line, so that the I and Q paths to ps_p and ps_n match and the outputs join on the centre line. Below them, the 30 DAC units and the two reference half-units form one common-centroid array of 8 by 4 inside a ring of dummies: bits 1 to 3 of each channel are point-symmetric about the centre, and every unit has the same gate and source wiring. Bit 0 is a single unit in each channel and so cannot be centred on its own: the I0 unit (row 2, column 3) and the Q0 unit (row 1, column 4) sit as a point-symmetric pair half a pitch from the centre. Every I unit sits on one checkerboard colour, and Q0 sits on that I colour too, with the other 14 Q units and the two reference half-units on the other. The I and Q drain tracks swap places between rows of equal length, so every bit node carries the same wiring capacitance on I and Q within 0.62 fF. The steering pairs sit over the array, the test switches over them, and the tails rise to the cells. Every port and every net that a bench probes is labelled on metal.
 
-In the CI run of commit 8d660ed the core is 95.0 × 128.6 µm (12,217 µm², signoff's vsps_core.area_um2) and carries 565 fF of wiring capacitance in all (vsps_core.wiring_fF). The extraction puts these loads on the main nets:
+In the CI run of commit cc642f4 the core is 95.0 × 128.6 µm (12,217 µm², signoff's vsps_core.area_um2) and carries 569 fF of wiring capacitance in all (vsps_core.wiring_fF). The loads below on the main nets were read from the extraction of commit 8d660ed, before the I and Q tail routes became mirror images, which now put every DAC bit node of I within 0.62 fF of its Q twin (doc/design_review.rst, B4):
 
 | Net | Capacitance (fF) |
 |---|---|

@@ -88,30 +88,30 @@ Twenty fixed-seed mismatch samples of the ac bench at tt, on the extracted core,
 
 ## Output compression
 
-The model's large-signal gain comes from a transient of the whole channel at tt in state 0 at 42.5 GHz, with the core extracted (`make compression`, in the run of `make model-table` that wrote the committed tt table, on the sources of commit 1342303). The drive steps through ten levels, each held 0.5 ns, from about −20 dBm output to 3.5 times the drive that the small-signal gain puts at −3 dBm. At each level the output and drive phasors are fitted over the last 8 carrier periods, and the gain and phase are taken relative to the smallest level.
+The model's large-signal gain comes from a transient of the whole channel at tt in state 0 at 42.5 GHz, with the core extracted (`make compression` on commit cc642f4; the committed tt table, `model/txch_tt.tab`, is the CI run's tt model table of that commit with this curve appended, as `make model-table` writes it). The drive steps through eleven levels, each held 0.5 ns, from about −20 dBm output to 3.5 times the drive that the small-signal gain puts at −3 dBm. At each level the output and drive phasors are fitted over the last 8 carrier periods, and the gain and phase are taken relative to the smallest level.
 
 | Figure at tt, 42.5 GHz, state 0 | Value |
 |---|---|
-| Output power at 1 dB compression | −0.92 dBm |
-| Available input power at 1 dB compression | −15.5 dBm |
+| Output power at 1 dB compression | +1.2 dBm |
+| Available input power at 1 dB compression | −14.8 dBm |
 | Phase change at 1 dB compression | +1.2° |
-| Compression at the drive that the small-signal gain puts at −3 dBm | 0.47 dB (−3.5 dBm out) |
+| Compression at the drive that the small-signal gain puts at −3 dBm | 0.29 dB (−3.3 dBm out) |
 
-The driver now runs at 8 mA a side so that the rated output lies at least 2 dB under the output 1 dB point at every corner. The compression bench (eleven levels, 0.25 ps step, state 0 at 42.5 GHz, whole channel with the core extracted) on that driver, before its output match moved from 50 fF to 25 fF of secondary tuning, gives:
+The driver runs at 8 mA a side so that the rated output lies at least 2 dB under the output 1 dB point at every corner. The same bench at every corner (`signoff sim tools/compression.toml compression --corner C` on commit cc642f4, outside CI) gives:
 
-| Corner | Output 1 dB point | Below it, the rated −3 dBm |
-|---|---|---|
-| tt | +1.3 dBm | 4.3 dB |
-| slow_hot | −0.2 dBm | 2.8 dB |
-| fast_cold | +1.3 dBm | 4.3 dB |
+| Corner | Output 1 dB point | Input 1 dB point (available) | Below it, the rated −3 dBm |
+|---|---|---|---|
+| tt | +1.2 dBm | −14.8 dBm | 4.2 dB |
+| slow_cold | +1.9 dBm | −12.4 dBm | 4.9 dB |
+| slow_hot | −0.1 dBm | −9.9 dBm | 2.9 dB |
+| fast_cold | +1.0 dBm | −19.8 dBm | 4.0 dB |
+| fast_hot | +0.0 dBm | −16.1 dBm | 3.0 dB |
 
-slow_cold and fast_hot were not read, and the curve below and the model's table are still those of the earlier 6 mA driver until `make model-table` is run again.
-
-The model applies this curve to every state and frequency, so each state's input-referred 1 dB point is the same and its output 1 dB point follows its gain. From the model (`python3 scripts/model_sweep.py` on commit 1342303), the output 1 dB point of the 16 states lies between −2.0 and −0.6 dBm at 40 GHz, between −1.0 and +0.3 dBm at 42.5 GHz, and between −2.0 and −0.4 dBm at 45 GHz. The rated −3 dBm output therefore lies 1.0 to 3.3 dB below the states' output 1 dB points over the band, and the stress row judges every HBT at that output.
+The model applies the tt curve to every state and frequency, so each state's input-referred 1 dB point is the same and its output 1 dB point follows its gain. From the model (`python3 scripts/model_sweep.py` on that table), the output 1 dB point of the 16 states lies between −0.2 and +1.2 dBm at 40 GHz, between +1.1 and +2.4 dBm at 42.5 GHz, and between +0.3 and +1.9 dBm at 45 GHz. The rated −3 dBm output therefore lies 2.8 to 5.4 dB below the states' output 1 dB points over the band at tt, and the stress row judges every HBT at that output.
 
 ## Beam patterns
 
-The model also gives the patterns of an array of these channels. The figure shows eight channels at half-wavelength spacing at 42.5 GHz, each set to the state nearest the phase that the steering angle needs, with every state's gain and phase taken from the model's tt table (`make beam`, run on commit 4332a55, whose table is that of 8d660ed). At 42.5 GHz the beam lands within 0.5° of 15°, 30° and 45°, and over 40 to 45 GHz the highest sidelobe stays between −12.2 and −12.8 dB, against −12.8 dB for an ideal uniform array. With the elements' spacing fixed at half a wavelength at 42.5 GHz, a phase-shifted beam squints with frequency: steered to 30°, it points at 32.2° at 40 GHz and at 28.2° at 45 GHz.
+The model also gives the patterns of an array of these channels. The figure shows eight channels at half-wavelength spacing at 42.5 GHz, each set to the state nearest the phase that the steering angle needs, with every state's gain and phase taken from the model's tt table (`make beam` on the tt table of commit cc642f4). At 42.5 GHz the beam lands within 0.5° of 15°, 30° and 45°, and over 40 to 45 GHz the highest sidelobe stays between −12.2 and −12.8 dB, against −12.8 dB for an ideal uniform array. With the elements' spacing fixed at half a wavelength at 42.5 GHz, a phase-shifted beam squints with frequency: steered to 30°, it points at 32.2° at 40 GHz and at 28.2° at 45 GHz.
 
 ![Beam patterns of eight channels at 42.5 GHz, from the model](plot_beam.png)
 
