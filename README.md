@@ -51,7 +51,7 @@ Every figure in the table comes from the clean-clone CI run of commit cc642f4 (`
 | Bottom-pair Vbc, settled, worst state (V) | < 0.15 | −0.18 | +0.09 | −0.06 | −0.32 | −0.47 |
 | Mission full scale, 15 units (mA) |  | 2.93 | 2.96 | 2.88 | 2.85 | 2.83 |
 
-The specification's rows are gain, the RMS errors, supply pushing, S22 without a pad, mu over 1 to 100 GHz, power, HBT Vce, the test pin, the main function, the model agreement, the logic bench, the reset test and the flow. The project adds S22 with a pad, mu to 200 GHz, the common-mode ring, the main bench's drift, the power-up rows, the reference loop and the QAF; mu over 30 to 100 GHz, Vbc and the mission full scale are printed, not judged. The QAF, the driver's input coil and the decode table are centred on the extracted core; the decode table and the model's tt table were not regenerated after this release's changes to the quad base lines and the driver, and the rows above hold with them. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.24° and 3.74° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.09° at slow_cold) and its gain (row channel_gain_extracted, worst 11.37 dB at slow_hot) at every corner. The model agrees with the whole channel within 0.30° in phase and 0.05 dB in gain at every corner. The logic bench passes its 273 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 2.28 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner, where the flow's hold margin is 0.10 ns) with the 5 % derate, and no routing violation. The planted faults are caught, each by a copy of its row at tt: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row (err_ratio 2.32), an I/Q exchange at the channel's top level by the model agreement row (171.7° between the model and the channel), a cleared polarity bit in the decode table by the logic bench (3 failures), and a via left out of the DAC array by LVS. The lca and driver configurations end in SIGNOFF OPEN, with only their drawn-gain rows open (signoff/pending) until those blocks are drawn; their schematic items hold the channel's gain at every corner. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
+The specification's rows are gain, the RMS errors, supply pushing, S22 without a pad, mu over 1 to 100 GHz, power, HBT Vce, the test pin, the main function, the model agreement, the logic bench, the reset test and the flow. The project adds S22 with a pad, mu to 200 GHz, the common-mode ring, the main bench's drift, the power-up rows, the reference loop and the QAF; mu over 30 to 100 GHz, Vbc and the mission full scale are printed, not judged. The QAF, the driver's input coil and the decode table are centred on the extracted core; the decode table was not regenerated after this release's changes to the quad base lines and the driver, and the rows above hold with it. The model's tt table is that of this run's model bench at tt with the compression curve of the same commit appended. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.24° and 3.74° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.09° at slow_cold) and its gain (row channel_gain_extracted, worst 11.37 dB at slow_hot) at every corner. The model agrees with the whole channel within 0.30° in phase and 0.05 dB in gain at every corner. The logic bench passes its 273 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 2.28 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner, where the flow's hold margin is 0.10 ns) with the 5 % derate, and no routing violation. The planted faults are caught, each by a copy of its row at tt: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row (err_ratio 2.32), an I/Q exchange at the channel's top level by the model agreement row (171.7° between the model and the channel), a cleared polarity bit in the decode table by the logic bench (3 failures), and a via left out of the DAC array by LVS. The lca and driver configurations end in SIGNOFF OPEN, with only their drawn-gain rows open (signoff/pending) until those blocks are drawn; their schematic items hold the channel's gain at every corner. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
 
 Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.45 to 0.49 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.5 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 13 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage. mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where mu is set by the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) met every row; the fifth, high vdd with low vdd_dig, was added with the level shifter and is run by `make crossed`, but has not been run yet.
 
