@@ -173,7 +173,7 @@ Most of the channel's benches used to spend their time in the operating point. T
 
 The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a burst of 0.8 ns, and the testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance. The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
 
-The table gives the run time in seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit cc642f4, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; the model bench runs four decks side by side, so its CPU time is about three times the figure). That run needed 203 CPU minutes in all and 35 minutes (`ci: CPU time of the run`). This is still over the target of 120 CPU minutes (signoff/pending, verification-time): the main bench takes about 74 CPU minutes (36 %) of it, because in each 0.8 ns burst the truncation error holds the step near 0.8 ps and every step loads about 440 PSP devices. A looser truncation tolerance there (trtol 3) halved the bench but moved code phases by up to 2.0°, and a burst shortened to 0.6 ns saved 14 % and moved them by up to 0.26° at tt, so neither is in.
+The table gives the run time in seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit cc642f4, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; the model bench runs four decks side by side, so its CPU time is about three times the figure). That run needed 203 CPU minutes in all (`ci: CPU time of the run`) and 35 minutes of wall time; two busy cores would need about 100 minutes for it. This is still over the target of 120 CPU minutes (signoff/pending, verification-time): the main bench takes about 74 CPU minutes (36 %) of it, because in each 0.8 ns burst the truncation error holds the step near 0.8 ps and every step loads about 440 PSP devices. A looser truncation tolerance there (trtol 3) halved the bench but moved code phases by up to 2.0°, and a burst shortened to 0.6 ns saved 14 % and moved them by up to 0.26° at tt, so neither is in.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
