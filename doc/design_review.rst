@@ -250,7 +250,7 @@ The plan for the drawn LCA and driver, the CPU budget, the gain levels and stand
      - The plan's CPU items summed to about 152 CPU minutes, a fault reruns its whole bench at every corner, and the modes would have taken CI to about 178 minutes against a limit of 120.
      - Serious
      - The operating point starts from nodesets on the bias, logic and tail lines and on every HBT's thermal node, which let the hot corners converge directly, with the process read through vdd_dig so that the push bench's other supply does too; the main bench measures 0.3 ns windows; the testpin bench runs at the 40 MHz test clock; stability and s22 parse the netlist once a state; each planted fault reruns a copy of its row at tt only; and CI prints its own CPU time.
-     - Open in part. In the clean-clone run named in the README, CI needed 203 CPU minutes, against a target of 120 that leaves room for the drawn LCA and driver and the modes within the plan's 150, and 35 minutes on 8 cores; the main bench alone took about 74 CPU minutes of it (signoff/pending, verification-time).
+     - Open in part. In the clean-clone runs of cc642f4 and dbeef75 (same benches), CI needed 203 and 167 CPU minutes, against a target of 120 that leaves room for the drawn LCA and driver and the modes within the plan's 150, and 35 and 29 minutes on 8 cores; the main bench alone took about a third of it (signoff/pending, verification-time).
    * - E6
      - With 2 kohm and 1 pF a quad base needed about 10 ns to settle to 1 %, so in the main bench's window the bottom pair sat at +0.25 to +0.30 V of Vbc at slow_cold.
      - Minor

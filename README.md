@@ -20,7 +20,7 @@ Every DAC unit in the phase shifter is steered either into its signal Gilbert ce
 
 ## Results
 
-This release makes the verification cheaper and mends what a review of the finished channel found (doc/design_review.rst, B1 to B10). The quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad. The operating point now converges directly at the hot corners too, and a whole CI run needs about 203 CPU minutes, still over the target of 120 (Run time, below).
+This release makes the verification cheaper and mends what a review of the finished channel found (doc/design_review.rst, B1 to B10). The quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad. The operating point now converges directly at the hot corners too, and a whole CI run needs 167 to 203 CPU minutes, still over the target of 120 (Run time, below).
 
 Every figure in the table comes from the clean-clone CI run of commit cc642f4 (`.ci/run` with an empty HOME, on 2026-12-21). In it every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The run ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, every row at every corner and its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`), and in SIGNOFF OPEN for `signoff/lca.toml` and `signoff/driver.toml`, whose drawn-gain rows wait for those blocks' layouts. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
 
@@ -173,25 +173,25 @@ Most of the channel's benches used to spend their time in the operating point. T
 
 The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a burst of 0.8 ns, and the testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance. The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
 
-The table gives the run time in seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit cc642f4, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; the model bench runs four decks side by side, so its CPU time is about three times the figure). That run needed 203 CPU minutes in all (`ci: CPU time of the run`) and 35 minutes of wall time; two busy cores would need about 100 minutes for it. This is still over the target of 120 CPU minutes (signoff/pending, verification-time): the main bench takes about 74 CPU minutes (36 %) of it, because in each 0.8 ns burst the truncation error holds the step near 0.8 ps and every step loads about 440 PSP devices. A looser truncation tolerance there (trtol 3) halved the bench but moved code phases by up to 2.0°, and a burst shortened to 0.6 ns saved 14 % and moved them by up to 0.26° at tt, so neither is in.
+The table gives the run time in seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit dbeef75, whose circuits and benches are those of cc642f4, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; the model bench runs four decks side by side, so its CPU time is about three times the figure). That run needed 167 CPU minutes in all (`ci: CPU time of the run`) and 29 minutes of wall time; the run of cc642f4 just before it, with the same benches on the same machine, needed 203 CPU minutes and 35 minutes, so the figure moves by a fifth from run to run. Two busy cores would need 85 to 100 minutes. This is still over the target of 120 CPU minutes (signoff/pending, verification-time): the main bench takes about 60 CPU minutes (36 %) of it, because in each 0.8 ns burst the truncation error holds the step near 0.8 ps and every step loads about 440 PSP devices. A looser truncation tolerance there (trtol 3) halved the bench but moved code phases by up to 2.0°, and a burst shortened to 0.6 ns saved 14 % and moved them by up to 0.26° at tt, so neither is in.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| ac | 45 | 43 | 43 | 45 | 141 |
-| flow | 170 |  |  |  |  |
-| logic | 9 |  |  |  |  |
-| main | 913 | 906 | 820 | 909 | 890 |
-| model | 90 | 87 | 179 | 123 | 249 |
-| power | 71 |  |  |  |  |
-| push | 79 | 82 | 84 | 86 | 218 |
-| qaf | 3 |  |  |  |  |
-| refloop | 3 | 3 | 5 | 3 | 21 |
-| s22 | 71 |  |  |  |  |
-| seq | 46 | 50 | 51 | 50 | 42 |
-| stability | 160 | 162 | 163 | 163 | 326 |
-| stress | 182 | 189 | 200 | 212 | 218 |
-| testpin | 306 | 286 | 262 | 365 | 337 |
+| ac | 25 | 25 | 26 | 25 | 86 |
+| flow | 136 |  |  |  |  |
+| logic | 5 |  |  |  |  |
+| main | 730 | 766 | 656 | 751 | 710 |
+| model | 78 | 110 | 171 | 120 | 196 |
+| power | 52 |  |  |  |  |
+| push | 44 | 44 | 43 | 47 | 160 |
+| qaf | 2 |  |  |  |  |
+| refloop | 4 | 4 | 3 | 3 | 25 |
+| s22 | 40 |  |  |  |  |
+| seq | 50 | 42 | 46 | 48 | 47 |
+| stability | 110 | 118 | 112 | 120 | 262 |
+| stress | 137 | 132 | 149 | 165 | 158 |
+| testpin | 262 | 234 | 214 | 325 | 293 |
 
-The 20 mismatch samples of the ac bench at tt took 985 s in all; the lca, driver and drawn-core configurations run the same channel bench at every corner, in 82 to 115 s of wall time each on 8 cores; the planted faults took 270 s, and logic, DRC, LVS and extraction together under a minute.
+The 20 mismatch samples of the ac bench at tt took 701 s in all; the lca, driver and drawn-core configurations run the same channel bench at every corner, in 57 to 108 s of wall time each on 8 cores; the planted faults took 249 s, and logic, DRC, LVS and extraction together under a minute.
 
 Each bench's time-out in `signoff/txch.toml` stays at three times or more of its longest run on a machine loaded with 12 to 15 jobs on 8 cores.
