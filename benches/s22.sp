@@ -12,24 +12,17 @@ save rf_in_p rf_in_n rf_out
 let k = 0
 while k < 16
   alterparam st = $&k
-  alterparam port = 1
   reset
   set cols = ( )
   * One parse a state; the ports take turns through the sources' ac levels
   let p = 1
   while p < 4
-    alter @iz1[acmag] = 0
-    alter @iz2[acmag] = 0
-    alter @iz3[acmag] = 0
-    if p = 1
-      alter @iz1[acmag] = 1
-    end
-    if p = 2
-      alter @iz2[acmag] = 1
-    end
-    if p = 3
-      alter @iz3[acmag] = 1
-    end
+    let on1 = p eq 1
+    let on2 = p eq 2
+    let on3 = p eq 3
+    alter @iz1[acmag] = $&on1
+    alter @iz2[acmag] = $&on2
+    alter @iz3[acmag] = $&on3
     ac lin 21 40e9 45e9
     set cols = ( $cols {$curplot}.v(rf_in_p) {$curplot}.v(rf_in_n) {$curplot}.v(rf_out) )
     let p = p + 1

@@ -1,6 +1,6 @@
 * Port injections for the Z matrix
 
-* One run per port: port 1 in_p, 2 in_n, 3 out
+* Port 1 in_p, 2 in_n, 3 out; the benches switch them by their ac levels
 .param port=1
 Iz1 0 rf_in_p dc 0 ac {port==1 ? 1 : 0}
 Iz2 0 rf_in_n dc 0 ac {port==2 ? 1 : 0}
