@@ -94,7 +94,7 @@ signoff: all ## Run signoff on every configuration in signoff/; only SIGNOFF PAS
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "== bench run times (s)"; $(PYTHON) scripts/bench_times.py build/signoff/txch/spec || status=1; \
+	echo "== bench run times (s)"; $(PYTHON) scripts/bench_times.py $(TIME_FOLDERS) || status=1; \
 	exit $$status
 
 check: setup all test signoff ## Build everything, run the tests and sign off every configuration (what CI runs)
@@ -105,9 +105,11 @@ typical: setup all ## Build everything, then run the ac and main benches at tt
 	signoff sim signoff/txch.toml ac main --corner tt --samples 0
 	@echo "typical: done"
 
-# Run time of each bench at each corner, from the last whole run
-times: ## Print the run time of each bench at each corner of the last whole run
-	$(PYTHON) scripts/bench_times.py build/signoff/txch/spec
+# Run time of each bench at each corner, from the last whole run: the channel first, then the drawn blocks
+# (a shell glob, so that the configurations run in the same recipe are found)
+TIME_FOLDERS = build/signoff/txch/spec $$(for d in build/signoff/*/spec; do [ -d "$$d" ] && [ "$$d" != build/signoff/txch/spec ] && echo "$$d"; done)
+times: ## Print the run time and share of each bench at each corner of the last whole run
+	$(PYTHON) scripts/bench_times.py $(TIME_FOLDERS)
 
 # Short benches at the crossed corners of scripts/crossed.toml, outside CI
 CROSSED_CORNERS := fast_hot_low slow_cold_high slow_dev_fast_rc fast_dev_slow_rc slow_cold_high_lowdig

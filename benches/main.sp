@@ -24,12 +24,14 @@ Rc1 sc1 code1 50
 Rc2 sc2 code2 50
 Rc3 sc3 code3 50
 
-* Carrier gated into the last 0.8 ns of each code, 50 mV differential
-* The window opens 0.35 ns into the burst, once the tanks have rung up, and
-* closes 50 ps before the next edge: 0.3 ns, or 12.75 cycles, where a phase
+* Carrier gated into the last 0.6 ns of each code, 50 mV differential
+* The window opens 0.15 ns after the burst's rise, once the tanks have rung up,
+* and closes 50 ps before the next edge: 0.3 ns, or 12.75 cycles, where a phase
 * fit needs about ten. Each code has settled by then, 4.65 ns after its edge.
+* Against a 0.8 ns burst the codes moved by at most 0.12 deg and their step
+* errors by 0.23 deg, with a fifth fewer time points (tt and slow_cold).
 .param fc=42.5e9
-Vgate gate 0 pulse(0 1 6.7n 100p 100p 0.65n 5n)
+Vgate gate 0 pulse(0 1 6.9n 100p 100p 0.45n 5n)
 Bsp sp 0 v = 0.025*sin(2*pi*fc*time)*v(gate)
 Bsn sn 0 v = -0.025*sin(2*pi*fc*time)*v(gate)
 Bref ref 0 v = sin(2*pi*fc*time)
@@ -37,17 +39,18 @@ Rinp sp rf_in_p 50
 Rinn sn rf_in_n 50
 Rload rf_out 0 50
 
-* reltol 1e-3 moves the fitted phases by under 0.3 deg against 1e-4 and halves the run
+* reltol 1e-3 moves the fitted phases by under 0.3 deg against 1e-4 and halves the run.
+* KLU is not used: its operating point ran away at slow_cold.
 .options method=gear reltol=1e-3
 
-* Step cap 2 ps around each carrier burst, 6.6 to 7.6 ns plus 5 ns a code
+* Step cap 2 ps around each carrier burst, 6.8 to 7.6 ns plus 5 ns a code
 * Without tmax, ngspice sets the cap at each resume: tstep (2 ps), or tstop/50
 * under nostepsizelimit, where truncation error alone sets the step. Vgate's
-* edge at 6.7 ns is a breakpoint, so the stop after 6.6 ns falls before it.
+* edge at 6.9 ns is a breakpoint, so the stop after 6.8 ns falls before it.
 .control
 save rf_out ref
 set nostepsizelimit
-stop when time > 6.6n
+stop when time > 6.8n
 tran 2p 82.5n
 let k = 0
 while k < 16
@@ -59,7 +62,7 @@ while k < 16
     resume
     delete all
     set nostepsizelimit
-    let t_on = 11.6e-9 + 5e-9*k
+    let t_on = 11.8e-9 + 5e-9*k
     stop when time > $&t_on
   end
   resume
