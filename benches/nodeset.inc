@@ -47,8 +47,9 @@
 .nodeset v(xdut.xdrv.xq1.t)=0 v(xdut.xdrv.xq2.t)=0 v(xdut.xdrv.xq3.t)=0 v(xdut.xdrv.xq4.t)=0
 .nodeset v(xdut.xdrv.xqc1.t)=0 v(xdut.xdrv.xqc2.t)=0 v(xdut.xdrv.xqr.t)=0
 
-* Core bases and collector lines, and the driver's base reference; with the
-* thermal nodes these let 85 C converge directly as well
-.nodeset v(xdut.i_p)=1.345 v(xdut.i_n)=1.345 v(xdut.q_p)=1.345 v(xdut.q_n)=1.345 v(xdut.vb)=1.345
+* Core collector lines and the driver's base reference; with the thermal
+* nodes and the core bases these let 85 C converge directly as well. The core
+* bases are named by each bench: nodeset_bases.inc for the channel, its own
+* line in each of the model's chain decks.
 .nodeset v(xdut.ps_p)={vdd-0.037} v(xdut.ps_n)={vdd-0.037}
 .nodeset v(xdut.xdrv.vbr)=1.37 v(xdut.xdrv.vbq)=1.34 v(xdut.xdrv.er)=0.5

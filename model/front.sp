@@ -3,6 +3,8 @@
 XDUT rf_in_p rf_in_n rf_out iref i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
 + i_neg q_neg route_i route_q test vdd vdd_dig 0 ci_p ci_n cq_p cq_n ci_p ci_n cq_p cq_n vb txch_chain
 .include nodeset.inc
+* Core bases, as this chain names them
+.nodeset v(ci_p)=1.345 v(ci_n)=1.345 v(cq_p)=1.345 v(cq_n)=1.345 v(vb)=1.345
 .param st=0
 .include TABLE_INC
 .include static_code.inc

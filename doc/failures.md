@@ -156,7 +156,7 @@ Fix: each level moves with vdd by its slope at a fixed process (0 or 1, from two
 
 ## Testpin stopped at slow_hot with a looser reltol
 
-With reltol 1e-3 in place of the configuration's 1e-4, the testpin bench ran in half the time at tt with err_ratio moved by 0.00005, but in the clean-clone run of e569558 it stopped at slow_hot 76.6 ns into its transient, with the timestep too small in the LCA's input HBT (q.xdut.xlca.xq1), and every row of the bench had no value there.
+With reltol 1e-3 in place of the configuration's 1e-4, the testpin bench ran in half the time at tt with err_ratio moved by 0.00005, but in the clean-clone run of e569558 it stopped at slow_hot 76.6 ns into its transient, with the timestep too small, and every row of the bench had no value there. ngspice named the LCA's input HBT (q.xdut.xlca.xq1), but only because it is the first HBT in the netlist: with XQ1 and XQ2 swapped in a copy, the same stop named XQ2. The stop falls 1.5 to 1.6 ns after a clock edge, where the signal cell turns on as its test switch opens and its quad emitter nodes drop 0.5 V in about 15 ps.
 
 Fix: the testpin bench keeps reltol 1e-4 (with trtol 7). The same change on the stress bench moved its output levels by up to 0.5 dB at tt, so that bench keeps 1e-4 too.
 
@@ -207,3 +207,21 @@ Fix: the guard's nodig resets every shifter output low while vdd_dig is absent.
 The level shifter's new latch, buffers and cascode bias had no nodesets, and at slow_cold every operating point of the ac bench went back to gmin stepping (three of three in a CI run of commit 7fd7f0f).
 
 Fix: static_code.inc starts each shifter's latch and buffer nodes in the state of its input and its cascode gate near 1.37 V. The ac deck of that run then converged directly in 23 to 27 iterations in four states at tt, slow_cold and fast_cold; slow_hot and fast_hot still fall back on gmin stepping.
+
+## Testpin's short steps are the circuit's
+
+About 60 % of the testpin bench's time points fall within 2 ns of each rising clock edge. Runs on copies of the deck over 45 to 110 ns show three causes, none of them the bench's drive: the switch drivers and level shifters (steps of 3 to 15 ps from 0.9 to 1.5 ns after the edge; slowing the controller's outputs to 220 ps left the points as they were), the signal cell that turns on as its test switch opens (about 45 steps of 1 to 2 ps from 1.5 to 1.7 ns, with the driver's output network ringing near 150 GHz), and vdd ringing ±12 mV at about 2.2 GHz in the package's 0.5 nH (about 60 points an edge from 2 to 5 ns). A looser truncation tolerance (xtrtol 20 or 40 in place of 7) halved the run at four corners, but at slow_hot it stopped with the timestep too small on the cell's turn-on, at 76.6 ns and 526.5 ns: the steps there are needed.
+
+Fix: xtrtol stays 7. The clock's falling edge, which the controller ignores, is drawn from the time alone and sets no breakpoints, which takes 4 % of the points off at every corner; the 32 samples moved by at most 0.23 µA.
+
+## KLU lost the operating point at slow_cold
+
+`.options klu` on the main bench, with the 0.6 ns burst, moved the codes by at most 0.05° at tt against Sparse, but at slow_cold the transient's operating point ran away: the HBT self-heating limiter received NaN, dynamic and true gmin stepping and source stepping failed, and the transient operating point stopped with the timestep too small.
+
+Fix: the main bench keeps ngspice's Sparse solver.
+
+## Operating point stepped at fast_hot with one DAC off
+
+At fast_hot the four states with one DAC off (0, 4, 8 and 12) fell back on about 700 iterations of gmin stepping in every operating point of the ac, push, stability and refloop benches and the drawn blocks' channel bench, and the model's back-end decks did the same in 15 of their 32 analyses, where a tail is routed to the test pin. While ngspice holds the nodesets, the pair that carries no current had its base held at 1.345 V and its tail at 0.98 V, a Vbe of 0.365 V. An ff npn13G2 between fixed sources at 85 °C does not converge by plain Newton with its Vbe held under 0.46 V, even with self-heating off (it does at 27 °C, and with the typical and slow cards at 0.365 V), so the held start never converged, even with nodesets at the exact solution on all 361 nodes. The NaN of the thermal limiter came later, inside gmin stepping. The model's chains also set core bases under names they do not have.
+
+Fix: a tail whose pair carries no current (its DAC off, or routed to the test pin) starts at 0.85 V, which holds that pair near 0.5 V of Vbe; 0.88 V still failed. The channel's core-base line moved to `benches/nodeset_bases.inc`, which only the channel fixture includes, and the model's front and back decks set their own core bases. All 240 operating points of an op-only copy (five corners, 16 states, three supplies) converge directly in at most 38 iterations, and at fast_hot ac, push, stability and refloop take about half their time.
