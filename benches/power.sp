@@ -3,6 +3,7 @@
 .include circuits/txch.sp
 .include benches/fixture.inc
 .include $ROOT/benches/phase_ctrl.inc
+.include benches/reset_code.inc
 .include benches/rf_idle.inc
 
 * Controller at 50 MHz, one code a clock

@@ -225,3 +225,15 @@ Fix: the main bench keeps ngspice's Sparse solver.
 At fast_hot the four states with one DAC off (0, 4, 8 and 12) fell back on about 700 iterations of gmin stepping in every operating point of the ac, push, stability and refloop benches and the drawn blocks' channel bench, and the model's back-end decks did the same in 15 of their 32 analyses, where a tail is routed to the test pin. While ngspice holds the nodesets, the pair that carries no current had its base held at 1.345 V and its tail at 0.98 V, a Vbe of 0.365 V. An ff npn13G2 between fixed sources at 85 °C does not converge by plain Newton with its Vbe held under 0.46 V, even with self-heating off (it does at 27 °C, and with the typical and slow cards at 0.365 V), so the held start never converged, even with nodesets at the exact solution on all 361 nodes. The NaN of the thermal limiter came later, inside gmin stepping. The model's chains also set core bases under names they do not have.
 
 Fix: a tail whose pair carries no current (its DAC off, or routed to the test pin) starts at 0.85 V, which holds that pair near 0.5 V of Vbe; 0.88 V still failed. The channel's core-base line moved to `benches/nodeset_bases.inc`, which only the channel fixture includes, and the model's front and back decks set their own core bases. All 240 operating points of an op-only copy (five corners, 16 states, three supplies) converge directly in at most 38 iterations, and at fast_hot ac, push, stability and refloop take about half their time.
+
+## Controller benches started with both DACs off
+
+The main, testpin and power benches hold the controller in d_cosim, whose outputs are all low at the operating point: both DACs off. Those decks had no code-dependent nodesets, so their operating point went through about 8 s of gmin stepping at tt and most corners.
+
+Fix: the code-dependent nodesets moved from `benches/static_code.inc` into `benches/code_nodeset.inc`, which `benches/reset_code.inc` includes with every controller output low, and the testpin and power benches include it. Their operating points then converged directly, with the figures as before (power 89.181 mW and err_ratio 0.12891 at tt).
+
+The main bench does not include it. With it, the operating point at tt converged directly and matched the stepped one within 0.7 mV (on the floating collectors of the cells that carry no current), yet the transient, at reltol 1e-3, stopped with the timestep too small at 32.6 ns, at the I polarity level shifter's latch just after the edge that takes code 6. A start that small moves the run's path, so the main bench keeps its stepped start (about 8 s), with which it has run at every corner.
+
+## Power bench stops at slow_hot
+
+Run at slow_hot, outside CI (the power row holds at tt), the power bench stops with the timestep too small 30.5 ns into its transient, 0.5 ns after the clock edge that takes code 1, at reltol 1e-3. The deck as it was before the reset nodesets stops at the same instant, so the cause lies in the transient, as with the testpin bench at reltol 1e-3 (above). Not mended yet: CI runs the power bench at tt only.
