@@ -28,8 +28,8 @@ Rc3 sc3 code3 50
 * The window opens 0.15 ns after the burst's rise, once the tanks have rung up,
 * and closes 50 ps before the next edge: 0.3 ns, or 12.75 cycles, where a phase
 * fit needs about ten. Each code has settled by then, 4.65 ns after its edge.
-* Against a 0.8 ns burst the codes moved by at most 0.12 deg and their step
-* errors by 0.23 deg, with a fifth fewer time points (tt and slow_cold).
+* Against a 0.8 ns burst the codes moved by at most 0.20 deg and their step
+* errors by 0.33 deg, with a fifth fewer time points (tt and slow_cold).
 .param fc=42.5e9
 Vgate gate 0 pulse(0 1 6.9n 100p 100p 0.45n 5n)
 Bsp sp 0 v = 0.025*sin(2*pi*fc*time)*v(gate)
@@ -43,14 +43,14 @@ Rload rf_out 0 50
 * KLU is not used: its operating point ran away at slow_cold.
 .options method=gear reltol=1e-3
 
-* Step cap 2 ps around each carrier burst, 6.8 to 7.6 ns plus 5 ns a code
+* Step cap 2 ps around each carrier burst, 6.89 to 7.6 ns plus 5 ns a code
 * Without tmax, ngspice sets the cap at each resume: tstep (2 ps), or tstop/50
 * under nostepsizelimit, where truncation error alone sets the step. Vgate's
-* edge at 6.9 ns is a breakpoint, so the stop after 6.8 ns falls before it.
+* edge at 6.9 ns is a breakpoint, so the stop after 6.89 ns falls at it or before.
 .control
 save rf_out ref
 set nostepsizelimit
-stop when time > 6.8n
+stop when time > 6.89n
 tran 2p 82.5n
 let k = 0
 while k < 16
@@ -62,7 +62,7 @@ while k < 16
     resume
     delete all
     set nostepsizelimit
-    let t_on = 11.8e-9 + 5e-9*k
+    let t_on = 11.89e-9 + 5e-9*k
     stop when time > $&t_on
   end
   resume

@@ -256,3 +256,43 @@ The plan for the drawn LCA and driver, the CPU budget, the gain levels and stand
      - Minor
      - As B2.
      - Covered, as B2.
+
+Review of the lean verification
+-------------------------------
+
+The landing that halved the verification's CPU was read the same way, with a clean-clone CI run, a profile of the benches and runs of the s22, qaf and ac benches at more corners. B13 is built here; B11, B12, B14 and B15 are taken with the drawing of the LCA and the driver, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - B11
+     - The output match is tuned between no pad and a 50 fF pad at tt, where it has 0.8 dB to spare; the balun's tuning MIMs move by ±10 % with the corner, so S22 is -6.93 dB at fast_cold with no pad and -6.91 dB at slow_hot with 50 fF.
+     - Serious
+     - A balun with larger windings and less tuning capacitance, when the driver is drawn.
+     - Open: built with the drawn driver.
+   * - B12
+     - Magic's extraction simulates every finger and dummy as its own device: the drawn core's 52 MOS are 346 devices (58 dummies), and the LCA's and driver's tails drawn as in their schematics would add about 250 more to every step.
+     - Serious
+     - Tails, mirrors and references drawn with few wide fingers, dummies only where matching needs them.
+     - Open: built with the drawn LCA and driver.
+   * - B13
+     - At fast_hot the four states with one DAC off stepped through about 714 iterations of gmin stepping in ac, push, stability and refloop (about 450 CPU seconds a run); the model's chain decks set core bases on nodes they do not have, and their back-end decks stepped in 15 of 32 analyses there.
+     - Minor
+     - While ngspice holds the nodesets, the pair that carries no current was held at a Vbe of 0.365 V (base 1.345 V, tail 0.98 V), and an ff npn13G2 held under 0.46 V of Vbe at 85 °C does not converge by plain Newton, even with nodesets at the exact solution. Such a tail (DAC off, or routed to the test pin) now starts at 0.85 V. The channel's core-base line sits in ``benches/nodeset_bases.inc``, which only the channel fixture includes, and the model's front and back decks set their own core bases. The testpin and power benches start from the controller's reset state (``benches/reset_code.inc``).
+     - Covered in part. An op-only copy of the channel converges directly in all 240 cases (five corners, 16 states, three supplies), in at most 38 iterations; runs of ac, push, stability and refloop at all five corners, the vsps_core channel bench at fast_hot and testpin and power at every corner show no gmin or source stepping and no nodeset on a missing node in any log, with the figures as before (at fast_hot ac took 41 s against 83 s, push 66 s against 187 s, stability 116 s against 281 s). The model's chains name only their own nodes, and converge directly at tt, slow_hot, fast_cold and fast_hot; at slow_cold one op in each back-end deck (of 32) still steps, about 8 s each: vb settles at 1.43 V there, and a vb nodeset of 1.38 V, which mends slow_cold, fails at slow_hot, while 1.31 V or none fails at fast_hot. CI_RUN_B13
+   * - B14
+     - ``benches/nodeset.inc`` names inner nodes down to each HBT's thermal node, so an HBT rewritten as Nx = 1 instances loses its nodeset without an error and the operating point falls back on gmin stepping.
+     - Minor
+     - Bring the nodesets to the new names with the rewrite, and check every log for dropped nodesets.
+     - Open: with the drawn LCA and driver.
+   * - B15
+     - At two crossings of ``make crossed`` the seq bench stops with the timestep too small (fast_hot_low at about 0.25 µs, slow_cold_high_lowdig at about 2.1 µs), so power-up is not shown there.
+     - Serious
+     - Find whether the references stall or oscillate as they come up, or the looser tolerance fails the solver, and mend it.
+     - Open: with the drawn LCA and driver, where ``make crossed`` runs on the drawn blocks.

@@ -3,7 +3,10 @@
 XDUT rf_in_p rf_in_n rf_out iref i_mag3 i_mag2 i_mag1 i_mag0 q_mag3 q_mag2 q_mag1 q_mag0
 + i_neg q_neg route_i route_q test vdd vdd_dig 0 qi_p qi_n qq_p qq_n ci_p ci_n cq_p cq_n vb txch_chain
 .include nodeset.inc
-* Core bases, as this chain names them
+* vb and the QAF's outputs, as this chain names them; the core's inputs follow
+* vb through the sources below. vb settles at 1.25 to 1.43 V over the corners:
+* at 1.345 V one op in each deck still falls back on gmin stepping at slow_cold
+* (1.43 V), while 1.38 V failed at slow_hot, and 1.31 V or none at fast_hot.
 .nodeset v(vb)=1.345 v(qi_p)=1.345 v(qi_n)=1.345 v(qq_p)=1.345 v(qq_n)=1.345
 
 * I at weight w and Q at 15 - w, no inversion

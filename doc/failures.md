@@ -237,3 +237,9 @@ The main bench does not include it. With it, the operating point at tt converged
 ## Power bench stops at slow_hot
 
 Run at slow_hot, outside CI (the power row holds at tt), the power bench stops with the timestep too small 30.5 ns into its transient, 0.5 ns after the clock edge that takes code 1, at reltol 1e-3. The deck as it was before the reset nodesets stops at the same instant, so the cause lies in the transient, as with the testpin bench at reltol 1e-3 (above). Not mended yet: CI runs the power bench at tt only.
+
+## One model op still steps at slow_cold
+
+In the clean-clone CI run of commit 3836825 one op in each of the model's back-end decks fell back on gmin stepping at slow_cold (the route-on op of Q at weight 12 in one deck, the first ac in the other), where every other op of the chains converged directly. The back end drives the core's inputs from vb through sources, so vb's nodeset holds every core base. vb settles at 1.43 V at slow_cold against the 1.345 V nodeset; with 1.38 V both decks converged directly at slow_cold and fast_hot but stepped throughout at slow_hot (vb 1.35 V there), and with 1.31 V or no vb nodeset fast_hot stepped. A nodeset cannot read the temperature, which is what tells slow_cold from slow_hot.
+
+Not mended: the back end keeps 1.345 V, and the two stepped ops cost about 16 s at slow_cold.
