@@ -250,7 +250,7 @@ The plan for the drawn LCA and driver, the CPU budget, the gain levels and stand
      - The plan's CPU items summed to about 152 CPU minutes, a fault reruns its whole bench at every corner, and the modes would have taken CI to about 178 minutes against a limit of 120.
      - Serious
      - The operating point starts from nodesets on the bias, logic and tail lines and on every HBT's thermal node, which let the hot corners converge directly, with the process read through vdd_dig so that the push bench's other supply does too; the main bench measures 0.3 ns windows; the testpin bench runs at the 40 MHz test clock; stability and s22 parse the netlist once a state; each planted fault reruns a copy of its row at tt only; and CI prints its own CPU time.
-     - Open in part. In the clean-clone runs of cc642f4 and dbeef75 (same benches), CI needed 203 and 167 CPU minutes, against a target of 120 that leaves room for the drawn LCA and driver and the modes within the plan's 150, and 35 and 29 minutes on 8 cores; the main bench alone took about a third of it (signoff/pending, verification-time).
+     - Open in part. The budget is now 140 CPU minutes for a run before the LCA and driver are drawn and 190 with every block drawn and the modes in. The clean-clone runs of 3836825 and a74ed64 needed 141.1 and 141.0 CPU minutes and 24 minutes on 8 cores (against 203, 167 and 152 for the earlier runs of cc642f4, dbeef75 and 9297967), with the operating points converging directly (B13) and the main bench's burst at 0.6 ns; the main bench is still about a third of it (signoff/pending, verification-time, with three attempts in ``doc/attempts``).
    * - E6
      - With 2 kohm and 1 pF a quad base needed about 10 ns to settle to 1 %, so in the main bench's window the bottom pair sat at +0.25 to +0.30 V of Vbc at slow_cold.
      - Minor
@@ -285,7 +285,7 @@ The landing that halved the verification's CPU was read the same way, with a cle
      - At fast_hot the four states with one DAC off stepped through about 714 iterations of gmin stepping in ac, push, stability and refloop (about 450 CPU seconds a run); the model's chain decks set core bases on nodes they do not have, and their back-end decks stepped in 15 of 32 analyses there.
      - Minor
      - While ngspice holds the nodesets, the pair that carries no current was held at a Vbe of 0.365 V (base 1.345 V, tail 0.98 V), and an ff npn13G2 held under 0.46 V of Vbe at 85 °C does not converge by plain Newton, even with nodesets at the exact solution. Such a tail (DAC off, or routed to the test pin) now starts at 0.85 V. The channel's core-base line sits in ``benches/nodeset_bases.inc``, which only the channel fixture includes, and the model's front and back decks set their own core bases. The testpin and power benches start from the controller's reset state (``benches/reset_code.inc``).
-     - Covered in part. An op-only copy of the channel converges directly in all 240 cases (five corners, 16 states, three supplies), in at most 38 iterations; runs of ac, push, stability and refloop at all five corners, the vsps_core channel bench at fast_hot and testpin and power at every corner show no gmin or source stepping and no nodeset on a missing node in any log, with the figures as before (at fast_hot ac took 41 s against 83 s, push 66 s against 187 s, stability 116 s against 281 s). The model's chains name only their own nodes, and converge directly at tt, slow_hot, fast_cold and fast_hot; at slow_cold one op in each back-end deck (of 32) still steps, about 8 s each: vb settles at 1.43 V there, and a vb nodeset of 1.38 V, which mends slow_cold, fails at slow_hot, while 1.31 V or none fails at fast_hot. CI_RUN_B13
+     - Covered in part. An op-only copy of the channel converges directly in all 240 cases (five corners, 16 states, three supplies), in at most 38 iterations; runs of ac, push, stability and refloop at all five corners, the vsps_core channel bench at fast_hot and testpin and power at every corner show no gmin or source stepping and no nodeset on a missing node in any log, with the figures as before (at fast_hot ac took 41 s against 83 s, push 66 s against 187 s, stability 116 s against 281 s). The model's chains name only their own nodes, and converge directly at tt, slow_hot, fast_cold and fast_hot; at slow_cold one op in each back-end deck (of 32) still steps, about 8 s each: vb settles at 1.43 V there, and a vb nodeset of 1.38 V, which mends slow_cold, fails at slow_hot, while 1.31 V or none fails at fast_hot. In the clean-clone CI run of a74ed64 every run.log and .err of ac, push, stability, refloop, the 20 mismatch samples and the three drawn-block channel benches is free of gmin stepping at every corner; the model's back-end decks step once each at slow_cold, the main bench's start at four corners and the seq bench's unpowered start at three (``doc/failures.md``).
    * - B14
      - ``benches/nodeset.inc`` names inner nodes down to each HBT's thermal node, so an HBT rewritten as Nx = 1 instances loses its nodeset without an error and the operating point falls back on gmin stepping.
      - Minor

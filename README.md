@@ -20,9 +20,9 @@ Every DAC unit in the phase shifter is steered either into its signal Gilbert ce
 
 ## Results
 
-This release makes the verification cheaper and mends what a review of the finished channel found (doc/design_review.rst, B1 to B10). The quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad. The operating point now converges directly at the hot corners too, and a whole CI run needs 167 to 203 CPU minutes, still over the target of 120 (Run time, below).
+This release makes the verification cheaper again without changing a circuit. Every operating point of the ac, push, stability and refloop benches now converges directly at every corner, fast_hot's states with one DAC off included (doc/design_review.rst, B13), the model's block chains set nodesets on their own nodes, and the main bench measures each code in a carrier burst of 0.6 ns. A whole CI run needs 141 CPU minutes and 24 minutes on 8 cores, against 152 and 26 before, and still 1 minute over the 140 that the plan allows a run before the LCA and driver are drawn (Run time, below). The release before it mended what a review of the finished channel found (B1 to B10): the quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad.
 
-Every figure in the table comes from the clean-clone CI run of commit cc642f4 (`.ci/run` with an empty HOME, on 2026-12-21). In it every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The run ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, every row at every corner and its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`), and in SIGNOFF OPEN for `signoff/lca.toml` and `signoff/driver.toml`, whose drawn-gain rows wait for those blocks' layouts. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
+Every figure in the table comes from the clean-clone CI run of commit a74ed64 (`.ci/run` with an empty HOME, on 2026-12-21); every figure but the main bench's was the same to the printed digits in the run of 3836825 just before it. In it every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The run ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, every row at every corner and its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`), and in SIGNOFF OPEN for `signoff/lca.toml` and `signoff/driver.toml`, whose drawn-gain rows wait for those blocks' layouts. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -36,9 +36,9 @@ Every figure in the table comes from the clean-clone CI run of commit cc642f4 (`
 | Common-mode ring, late over early | ≤ 0.5 | 0.0008 | 0.0008 | 0.0007 | 0.0008 | 0.0008 |
 | Power (mW) | ≤ 100 at tt | 89.2 |  |  |  |  |
 | Largest HBT Vce at −3 dBm output (V) | ≤ 1.6 | 1.36 | 1.24 | 1.31 | 1.44 | 1.50 |
-| Test-pin error, share of the allowance | ≤ 1 | 0.129 | 0.128 | 0.177 | 0.169 | 0.156 |
-| Main function, worst phase step error (°) | ≤ 20 | 1.85 | 9.50 | 4.04 | 5.01 | 9.40 |
-| Main bench, phase drift within a window (°) | ≤ 1 | 0.37 | 0.06 | 0.13 | 0.11 | 0.11 |
+| Test-pin error, share of the allowance | ≤ 1 | 0.129 | 0.129 | 0.177 | 0.168 | 0.155 |
+| Main function, worst phase step error (°) | ≤ 20 | 2.05 | 9.55 | 4.10 | 4.92 | 9.54 |
+| Main bench, phase drift within a window (°) | ≤ 1 | 0.31 | 0.13 | 0.13 | 0.22 | 0.13 |
 | Model against transistors, phase (°) | ≤ 3 | 0.21 | 0.25 | 0.30 | 0.09 | 0.15 |
 | Logic bench failures | 0 | 0 |  |  |  |  |
 | Controller output bits unknown after reset | 0 | 0 |  |  |  |  |
@@ -51,7 +51,7 @@ Every figure in the table comes from the clean-clone CI run of commit cc642f4 (`
 | Bottom-pair Vbc, settled, worst state (V) | < 0.15 | −0.18 | +0.09 | −0.06 | −0.32 | −0.47 |
 | Mission full scale, 15 units (mA) |  | 2.93 | 2.96 | 2.88 | 2.85 | 2.83 |
 
-The specification's rows are gain, the RMS errors, supply pushing, S22 without a pad, mu over 1 to 100 GHz, power, HBT Vce, the test pin, the main function, the model agreement, the logic bench, the reset test and the flow. The project adds S22 with a pad, mu to 200 GHz, the common-mode ring, the main bench's drift, the power-up rows, the reference loop and the QAF; mu over 30 to 100 GHz, Vbc and the mission full scale are printed, not judged. The QAF, the driver's input coil and the decode table are centred on the extracted core; the decode table was not regenerated after this release's changes to the quad base lines and the driver, and the rows above hold with it. The model's tt table is that of this run's model bench at tt with the compression curve of the same commit appended. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.24° and 3.74° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.09° at slow_cold) and its gain (row channel_gain_extracted, worst 11.37 dB at slow_hot) at every corner. The model agrees with the whole channel within 0.30° in phase and 0.05 dB in gain at every corner. The logic bench passes its 273 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 2.28 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner, where the flow's hold margin is 0.10 ns) with the 5 % derate, and no routing violation. The planted faults are caught, each by a copy of its row at tt: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row (err_ratio 2.32), an I/Q exchange at the channel's top level by the model agreement row (171.7° between the model and the channel), a cleared polarity bit in the decode table by the logic bench (3 failures), and a via left out of the DAC array by LVS. The lca and driver configurations end in SIGNOFF OPEN, with only their drawn-gain rows open (signoff/pending) until those blocks are drawn; their schematic items hold the channel's gain at every corner. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
+The specification's rows are gain, the RMS errors, supply pushing, S22 without a pad, mu over 1 to 100 GHz, power, HBT Vce, the test pin, the main function, the model agreement, the logic bench, the reset test and the flow. The project adds S22 with a pad, mu to 200 GHz, the common-mode ring, the main bench's drift, the power-up rows, the reference loop and the QAF; mu over 30 to 100 GHz, Vbc and the mission full scale are printed, not judged. The QAF, the driver's input coil and the decode table are centred on the extracted core; the decode table was not regenerated after this release's changes to the quad base lines and the driver, and the rows above hold with it. The model's tt table is that of the model bench at tt in the CI run of cc642f4 with the compression curve of the same commit appended; the circuits have not changed since, and the model bench's figures in this run are those of that one. Under mismatch (20 fixed-seed samples of the ac bench at tt, extracted core) the RMS phase error lies between 2.24° and 3.74° against the stretch limit of 8°. The drawn core's own configuration, `signoff/vsps_core.toml`, runs the same channel bench and holds its RMS phase error (locked row rms_phase_error_drawn_core, worst 6.09° at slow_cold) and its gain (row channel_gain_extracted, worst 11.37 dB at slow_hot) at every corner. The model agrees with the whole channel within 0.30° in phase and 0.05 dB in gain at every corner. The logic bench passes its 273 checks, and the reset test finds no unknown output bit in 22 samples. The routed controller has 2.28 ns of setup slack (at the slow corner) and 0.10 ns of hold slack (at the fast corner, where the flow's hold margin is 0.10 ns) with the 5 % derate, and no routing violation. The planted faults are caught, each by a copy of its row at tt: an I-DAC MSB of 7 units (patched into the schematic and the layout script alike) by the test-pin row (err_ratio 2.32), an I/Q exchange at the channel's top level by the model agreement row (171.7° between the model and the channel), a cleared polarity bit in the decode table by the logic bench (3 failures), and a via left out of the DAC array by LVS. The lca and driver configurations end in SIGNOFF OPEN, with only their drawn-gain rows open (signoff/pending) until those blocks are drawn; their schematic items hold the channel's gain at every corner. The datasheet, `doc/datasheet.md`, gives these results for a chip team, with the curves, mismatch, the test-mode timing, and output compression and beam patterns from the model.
 
 Beside the rows, the benches print the operating point. In state 0 the core's signal tail at full scale sits at 0.41 to 0.48 V over the corners, the LCA's at 0.42 to 0.47 V and the driver's at 0.45 to 0.49 V. After the test sequence, with test_mode dropped and the clock stopped, the pin carries under 0.5 nA and every tail is back at 0.41 V or more within 100 ns; the pin settles within 13 ns of each step's edge. The stress bench names the device that sets its figure (the driver's cascode XQ4 at every level at tt), and the seq bench's post names the lv device with the largest voltage. mu from 1 to 200 GHz has its minimum at the top of the sweep, 199.5 GHz, at every corner, where mu is set by the lumped output network. The four crossings of `doc/crossed_corners.md` (run once, outside CI, on commit a08aebf) met every row; the fifth, high vdd with low vdd_dig, was added with the level shifter and is run by `make crossed`, but has not been run yet.
 
@@ -160,38 +160,41 @@ In mission mode the code is registered on each rising clock edge. In test mode t
 | rtl/ | The controller, its decode table and the wrapper that ngspice's d_cosim runs |
 | model/ | The real-number model, its tt table, the block chains and decks of the model bench, and the Icarus top that runs the model over the states |
 | flow/ | The controller's OpenROAD-flow-scripts configuration, constraints and run script |
-| benches/ | Plain ngspice decks, one for each row of the specification, the fixture they share, the compression deck, and the logic bench and reset test with their run script |
+| benches/ | Plain ngspice decks, one for each row of the specification, the fixture and nodesets they share, the compression deck, and the logic bench and reset test with their run script |
 | measure/ | Measurement code of the benches (phase and gain errors, S-parameters and mu, phase from a transient, test-pin currents, device stress, loop gain, compression, the model's tables and agreement, the flow's reports) |
 | scripts/ | The decode table generator and its SPICE writer, the model bench, the model's compression sweep and beam patterns, the datasheet's plots, the run-time table, the core's picture and the crossed-corner configuration |
 | signoff/ | The configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | Python tests of the measurement code and the generator, the RTL self-check, planted faults and test inputs |
-| doc/ | The datasheet with its plots, the design review table, the design failures met so far, the crossed-corner results and the core's picture |
+| doc/ | The datasheet with its plots, the design review table, the design failures met so far, the recorded attempts at an open figure (attempts/), the crossed-corner results and the core's picture |
 
 ## Run time
 
-Most of the channel's benches used to spend their time in the operating point. The kit's PSP MOS and VBIC models take no limited Newton steps, so from all zeros the first step threw every node that a current feeds far out of range; at 85 °C, in addition, ngspice starts every VBIC at its critical Vbe, some 20 mA, and the self-heating node runs away to NaN. ngspice then fell back on gmin stepping, and at the hot corners on true gmin or source stepping, from 4 s to 150 s of CPU for every analysis. `benches/nodeset.inc` and the code-dependent lines of `benches/static_code.inc` now start each bias line, reference diode, tail, quad base level, logic output and HBT thermal node near its settled level. Each level follows vdd as it does at a fixed process, and the process through vdd_dig, which sets the corner and which the push bench leaves alone. The nodesets steer the solver only: at tt the ac bench's states moved by at most 0.6 µV, and at slow_hot its figures were the same to six digits, in 84 s instead of 684 s. Every operating point converges directly, in about 27 iterations, at every corner and at both of the push bench's supplies, except at fast_hot in the four states where one DAC is off, which take about 13 s of dynamic gmin stepping (`doc/failures.md`).
+Most of the channel's benches used to spend their time in the operating point. The kit's PSP MOS and VBIC models take no limited Newton steps, so from all zeros the first step threw every node that a current feeds far out of range; at 85 °C, in addition, ngspice starts every VBIC at its critical Vbe, some 20 mA, and the self-heating node runs away to NaN. ngspice then fell back on gmin stepping, and at the hot corners on true gmin or source stepping, from 4 s to 150 s of CPU for every analysis. `benches/nodeset.inc`, `benches/nodeset_bases.inc` and the code-dependent lines of `benches/code_nodeset.inc` now start each bias line, reference diode, tail, quad base level, logic output and HBT thermal node near its settled level. Each level follows vdd as it does at a fixed process, and the process through vdd_dig, which sets the corner and which the push bench leaves alone. A tail whose pair carries no current (its DAC off, or its tail routed to the test pin) starts at 0.85 V, because while ngspice holds the nodesets an ff npn13G2 held under 0.46 V of Vbe at 85 °C does not converge by plain Newton (doc/design_review.rst, B13). The nodesets steer the solver only: with the new tail start the ac bench's figures moved by at most one unit in their sixth digit. Every operating point of the ac, push, stability and refloop benches and of the drawn blocks' channel bench converges directly, in 20 to 40 iterations, at every corner and at both of the push bench's supplies, and so do the testpin and power benches, which start from the controller's reset state (`benches/reset_code.inc`). Three kinds of start still step in the run named below: one op in each of the model's back-end decks at slow_cold (about 8 s each), the main bench's start at four corners, whose transient stopped at tt when it started from the reset state (about 8 s each), and the seq bench's at three corners, whose supplies start at 0 V (about 2 s each); `doc/failures.md` has each.
 
-The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a burst of 0.8 ns, and the testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance. The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
+The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a carrier burst of 0.6 ns whose step cap starts 10 ps before it. Against the 0.8 ns burst before, each code's phase moved by at most 0.20° at tt and 0.09° at slow_cold, the step errors by up to 0.33° and 0.15°, and the drift from 0.37° to 0.31° at tt and from 0.06° to 0.13° at slow_cold, with 22 % fewer time points. KLU moved the codes by under 0.05° at tt (an earlier profile found it 6 % faster), but at slow_cold it lost the transient's operating point, so the bench keeps ngspice's Sparse solver. The testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance (xtrtol 7); its short steps after each rising edge follow the circuit (the switch drivers, the signal cell that turns on as its test switch opens, and vdd ringing in the package's 0.5 nH), a looser tolerance stopped at slow_hot on that turn-on, and only the clock's falling edge, which the controller ignores, was taken out of the breakpoints (4 % fewer points). The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
 
-The table gives the run time in seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit dbeef75, whose circuits and benches are those of cc642f4, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; the model bench runs four decks side by side, so its CPU time is about three times the figure). That run needed 167 CPU minutes in all (`ci: CPU time of the run`) and 29 minutes of wall time; the run of cc642f4 just before it, with the same benches on the same machine, needed 203 CPU minutes and 35 minutes, so the figure moves by a fifth from run to run. Two busy cores would need 85 to 100 minutes. This is still over the target of 120 CPU minutes (signoff/pending, verification-time): the main bench takes about 60 CPU minutes (36 %) of it, because in each 0.8 ns burst the truncation error holds the step near 0.8 ps and every step loads about 440 PSP devices. A looser truncation tolerance there (trtol 3) halved the bench but moved code phases by up to 2.0°, and a burst shortened to 0.6 ns saved 14 % and moved them by up to 0.26° at tt, so neither is in.
+The table gives the seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit a74ed64, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; for the model bench, the sum of its four decks, which run side by side; the mismatch samples are in the ac bench's total). Under CI's load these wall times add up to 147 minutes, a little over the run's CPU time. That run needed 141.0 CPU minutes in all (`ci: CPU time of the run`) and 24 minutes of wall time; the run of 3836825 just before it needed 141.1 and 24. Two busy cores would need about 75 minutes. The plan allows 140 CPU minutes for a run before the LCA and driver are drawn, so verification-time stays in signoff/pending with its best figure, after the three attempts in `doc/attempts/`. The main bench is a third of the run: in each burst the truncation error holds the step near 0.7 ps, and every step loads about 440 PSP devices.
 
-| Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| ac | 25 | 25 | 26 | 25 | 86 |
-| flow | 136 |  |  |  |  |
-| logic | 5 |  |  |  |  |
-| main | 730 | 766 | 656 | 751 | 710 |
-| model | 78 | 110 | 171 | 120 | 196 |
-| power | 52 |  |  |  |  |
-| push | 44 | 44 | 43 | 47 | 160 |
-| qaf | 2 |  |  |  |  |
-| refloop | 4 | 4 | 3 | 3 | 25 |
-| s22 | 40 |  |  |  |  |
-| seq | 50 | 42 | 46 | 48 | 47 |
-| stability | 110 | 118 | 112 | 120 | 262 |
-| stress | 137 | 132 | 149 | 165 | 158 |
-| testpin | 262 | 234 | 214 | 325 | 293 |
+| Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot | Total | Share |
+|---|---|---|---|---|---|---|---|
+| ac, with 20 mismatch samples at tt | 35 | 32 | 40 | 37 | 34 | 871 | 9.9 % |
+| flow | 126 |  |  |  |  | 126 | 1.4 % |
+| logic | 8 |  |  |  |  | 8 | 0.1 % |
+| main | 582 | 571 | 519 | 615 | 561 | 2849 | 32.2 % |
+| model (four decks) | 249 | 311 | 282 | 257 | 240 | 1339 | 15.2 % |
+| power | 45 |  |  |  |  | 45 | 0.5 % |
+| push | 58 | 62 | 69 | 57 | 54 | 299 | 3.4 % |
+| qaf | 2 |  |  |  |  | 2 | 0.0 % |
+| refloop | 3 | 4 | 4 | 3 | 4 | 17 | 0.2 % |
+| s22 | 51 |  |  |  |  | 51 | 0.6 % |
+| seq | 37 | 43 | 42 | 43 | 40 | 205 | 2.3 % |
+| stability | 109 | 123 | 129 | 119 | 126 | 606 | 6.9 % |
+| stress | 140 | 145 | 152 | 169 | 159 | 765 | 8.7 % |
+| testpin | 233 | 222 | 209 | 326 | 263 | 1254 | 14.2 % |
+| driver configuration: channel | 22 | 20 | 21 | 20 | 20 | 104 | 1.2 % |
+| lca configuration: channel | 21 | 21 | 23 | 22 | 23 | 109 | 1.2 % |
+| vsps_core configuration: channel | 38 | 38 | 40 | 38 | 35 | 188 | 2.1 % |
 
-The 20 mismatch samples of the ac bench at tt took 701 s in all; the lca, driver and drawn-core configurations run the same channel bench at every corner, in 57 to 108 s of wall time each on 8 cores; the planted faults took 249 s, and logic, DRC, LVS and extraction together under a minute.
+The planted faults took 241 s of wall time, the builds, tests, DRC, LVS and extraction about two minutes together.
 
 Each bench's time-out in `signoff/txch.toml` stays at three times or more of its longest run on a machine loaded with 12 to 15 jobs on 8 cores.
