@@ -173,7 +173,7 @@ Most of the channel's benches used to spend their time in the operating point. T
 
 The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a carrier burst of 0.6 ns whose step cap starts 10 ps before it. Against the 0.8 ns burst before, each code's phase moved by at most 0.20° at tt and 0.09° at slow_cold, the step errors by up to 0.33° and 0.15°, and the drift from 0.37° to 0.31° at tt and from 0.06° to 0.13° at slow_cold, with 22 % fewer time points. KLU moved the codes by under 0.05° at tt (an earlier profile found it 6 % faster), but at slow_cold it lost the transient's operating point, so the bench keeps ngspice's Sparse solver. The testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance (xtrtol 7); its short steps after each rising edge follow the circuit (the switch drivers, the signal cell that turns on as its test switch opens, and vdd ringing in the package's 0.5 nH), a looser tolerance stopped at slow_hot on that turn-on, and only the clock's falling edge, which the controller ignores, was taken out of the breakpoints (4 % fewer points). The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
 
-The table gives the seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit a74ed64, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; for the model bench, the sum of its four decks, which run side by side; the mismatch samples are in the ac bench's total). Under CI's load these wall times add up to 147 minutes, a little over the run's CPU time. That run needed 141.0 CPU minutes in all (`ci: CPU time of the run`) and 24 minutes of wall time; the run of 3836825 just before it needed 141.1 and 24. Two busy cores would need about 75 minutes. The plan allows 140 CPU minutes for a run before the LCA and driver are drawn, so verification-time stays in signoff/pending with its best figure, after the three attempts in `doc/attempts/`. The main bench is a third of the run: in each burst the truncation error holds the step near 0.7 ps, and every step loads about 440 PSP devices.
+The table gives the seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit a74ed64, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; for the model bench, the sum of its four decks, which run side by side; the mismatch samples are in the ac bench's total). Under CI's load these wall times add up to 147 minutes, a little over the run's CPU time. That run needed 141.0 CPU minutes in all (`ci: CPU time of the run`) and 24 minutes of wall time; the run of 3836825 just before it needed 141.1 and 24, and a run of 9d5470b after it, with the same benches and circuits, 148.6 and 24, so the figure moves by some 5 % from run to run. Two busy cores would need about 75 minutes. The plan allows 140 CPU minutes for a run before the LCA and driver are drawn, so verification-time stays in signoff/pending with its best figure, after the three attempts in `doc/attempts/`. The main bench is a third of the run: in each burst the truncation error holds the step near 0.7 ps, and every step loads about 440 PSP devices.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot | Total | Share |
 |---|---|---|---|---|---|---|---|
