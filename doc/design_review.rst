@@ -250,7 +250,7 @@ The plan for the drawn LCA and driver, the CPU budget, the gain levels and stand
      - The plan's CPU items summed to about 152 CPU minutes, a fault reruns its whole bench at every corner, and the modes would have taken CI to about 178 minutes against a limit of 120.
      - Serious
      - The operating point starts from nodesets on the bias, logic and tail lines and on every HBT's thermal node, which let the hot corners converge directly, with the process read through vdd_dig so that the push bench's other supply does too; the main bench measures 0.3 ns windows; the testpin bench runs at the 40 MHz test clock; stability and s22 parse the netlist once a state; each planted fault reruns a copy of its row at tt only; and CI prints its own CPU time.
-     - Open in part. The budget is now 140 CPU minutes for a run before the LCA and driver are drawn and 190 with every block drawn and the modes in. The clean-clone runs of 3836825 and a74ed64 needed 141.1 and 141.0 CPU minutes and 24 minutes on 8 cores (against 203, 167 and 152 for the earlier runs of cc642f4, dbeef75 and 9297967), with the operating points converging directly (B13) and the main bench's burst at 0.6 ns; the main bench is still about a third of it (signoff/pending, verification-time, with three attempts in ``doc/attempts``).
+     - Open in part. The budget is now 140 CPU minutes for a run before the LCA and driver are drawn and 190 with every block drawn and the modes in. Four clean-clone runs of the same benches (3836825, a74ed64, 9d5470b and 0d7e0d0) needed 141.1, 141.0, 148.6 and 128.1 CPU minutes and 22 to 24 minutes on 8 cores (against 203, 167 and 152 for the earlier runs of cc642f4, dbeef75 and 9297967), with the operating points converging directly (B13) and the main bench's burst at 0.6 ns; the main bench is still about a third of it (signoff/pending, verification-time, with three attempts in ``doc/attempts``).
    * - E6
      - With 2 kohm and 1 pF a quad base needed about 10 ns to settle to 1 %, so in the main bench's window the bottom pair sat at +0.25 to +0.30 V of Vbc at slow_cold.
      - Minor

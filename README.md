@@ -20,7 +20,7 @@ Every DAC unit in the phase shifter is steered either into its signal Gilbert ce
 
 ## Results
 
-This release makes the verification cheaper again without changing a circuit. Every operating point of the ac, push, stability and refloop benches now converges directly at every corner, fast_hot's states with one DAC off included (doc/design_review.rst, B13), the model's block chains set nodesets on their own nodes, and the main bench measures each code in a carrier burst of 0.6 ns. A whole CI run needs 141 CPU minutes and 24 minutes on 8 cores, against 152 and 26 before, and still 1 minute over the 140 that the plan allows a run before the LCA and driver are drawn (Run time, below). The release before it mended what a review of the finished channel found (B1 to B10): the quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad.
+This release makes the verification cheaper again without changing a circuit. Every operating point of the ac, push, stability and refloop benches now converges directly at every corner, fast_hot's states with one DAC off included (doc/design_review.rst, B13), the model's block chains set nodesets on their own nodes, and the main bench measures each code in a carrier burst of 0.6 ns. Four clean-clone CI runs of the same benches needed 128 to 149 CPU minutes and 22 to 24 minutes on 8 cores, against 152 and 26 before; two of them are over the 140 that the plan allows a run before the LCA and driver are drawn (Run time, below). The release before it mended what a review of the finished channel found (B1 to B10): the quad base lines settle within one clock, the level shifter works down to a vdd_dig of 0.78 V, the driver runs at 8 mA a side so that the rated output sits at least 2 dB under its 1 dB point, and the output match holds with a 50 fF pad.
 
 Every figure in the table comes from the clean-clone CI run of commit a74ed64 (`.ci/run` with an empty HOME, on 2026-12-21); every figure but the main bench's was the same to the printed digits in the run of 3836825 just before it. In it every bench simulates the phase-shifter core from its drawn layout, extracted by Magic (capacitance only), with the other blocks and vsps_bias as schematic transistors and the coils and balun as lumped models; signoff's own tables call these rows "met on the schematic", because the other blocks are not drawn. The run ended in SIGNOFF PASS for the channel (`signoff/txch.toml`, every row at every corner and its three planted faults caught) and for the drawn core (`signoff/vsps_core.toml`), and in SIGNOFF OPEN for `signoff/lca.toml` and `signoff/driver.toml`, whose drawn-gain rows wait for those blocks' layouts. Corners are tt (2.5 V, 27 °C), slow_cold and slow_hot (ss, 2.375 V, −20 and 85 °C) and fast_cold and fast_hot (ff, 2.625 V, −20 and 85 °C).
 
@@ -173,28 +173,28 @@ Most of the channel's benches used to spend their time in the operating point. T
 
 The stability and s22 benches parse the netlist once a state and let the three ports take turns through the sources' AC levels. The main bench measures each code in a 0.3 ns window (12.75 cycles) 4.65 ns after its clock edge, in a carrier burst of 0.6 ns whose step cap starts 10 ps before it. Against the 0.8 ns burst before, each code's phase moved by at most 0.20° at tt and 0.09° at slow_cold, the step errors by up to 0.33° and 0.15°, and the drift from 0.37° to 0.31° at tt and from 0.06° to 0.13° at slow_cold, with 22 % fewer time points. KLU moved the codes by under 0.05° at tt (an earlier profile found it 6 % faster), but at slow_cold it lost the transient's operating point, so the bench keeps ngspice's Sparse solver. The testpin bench runs at the 40 MHz test clock with ngspice's ordinary truncation tolerance (xtrtol 7); its short steps after each rising edge follow the circuit (the switch drivers, the signal cell that turns on as its test switch opens, and vdd ringing in the package's 0.5 nH), a looser tolerance stopped at slow_hot on that turn-on, and only the clock's falling edge, which the controller ignores, was taken out of the breakpoints (4 % fewer points). The seq and power transients run at reltol 1e-3 (lv_vmax_v moved by 0.8 mV and the power by under 0.001 mW at tt). Each planted fault reruns a copy of its row at tt only (`test_pin_current_tt`, `model_phase_agreement_tt`), while the locked rows still judge every corner.
 
-The table gives the seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit a74ed64, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; for the model bench, the sum of its four decks, which run side by side; the mismatch samples are in the ac bench's total). Under CI's load these wall times add up to 147 minutes, a little over the run's CPU time. That run needed 141.0 CPU minutes in all (`ci: CPU time of the run`) and 24 minutes of wall time; the run of 3836825 just before it needed 141.1 and 24, and a run of 9d5470b after it, with the same benches and circuits, 148.6 and 24, so the figure moves by some 5 % from run to run. Two busy cores would need about 75 minutes. The plan allows 140 CPU minutes for a run before the LCA and driver are drawn, so verification-time stays in signoff/pending with its best figure, after the three attempts in `doc/attempts/`. The main bench is a third of the run: in each burst the truncation error holds the step near 0.7 ps, and every step loads about 440 PSP devices.
+The table gives the seconds of each bench at each corner in the clean-clone run of `.ci/run` with an empty HOME on commit 0d7e0d0, on 8 cores with no other load (`make times`, from the times at which each deck and its log were written; for the model bench, the sum of its four decks, which run side by side; the mismatch samples are in the ac bench's total). Under CI's load these wall times add up to 133 minutes, a little over the run's CPU time. That run needed 128.1 CPU minutes in all (`ci: CPU time of the run`) and 22 minutes of wall time. Three earlier clean-clone runs with the same benches and circuits needed 141.1 (3836825), 141.0 (a74ed64) and 148.6 (9d5470b) CPU minutes and 24 minutes each, so the figure moves by up to a sixth from run to run, and two of the four runs are over the 140 that the plan allows a run before the LCA and driver are drawn. Two busy cores would need 65 to 75 minutes. verification-time stays in signoff/pending with the spread, after the three attempts in `doc/attempts/`. The main bench is under a third of the run: in each burst the truncation error holds the step near 0.7 ps, and every step loads about 440 PSP devices.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot | Total | Share |
 |---|---|---|---|---|---|---|---|
-| ac, with 20 mismatch samples at tt | 35 | 32 | 40 | 37 | 34 | 871 | 9.9 % |
-| flow | 126 |  |  |  |  | 126 | 1.4 % |
-| logic | 8 |  |  |  |  | 8 | 0.1 % |
-| main | 582 | 571 | 519 | 615 | 561 | 2849 | 32.2 % |
-| model (four decks) | 249 | 311 | 282 | 257 | 240 | 1339 | 15.2 % |
-| power | 45 |  |  |  |  | 45 | 0.5 % |
-| push | 58 | 62 | 69 | 57 | 54 | 299 | 3.4 % |
+| ac, with 20 mismatch samples at tt | 42 | 33 | 34 | 29 | 34 | 763 | 9.6 % |
+| flow | 113 |  |  |  |  | 113 | 1.4 % |
+| logic | 4 |  |  |  |  | 4 | 0.1 % |
+| main | 485 | 498 | 432 | 536 | 512 | 2464 | 31.0 % |
+| model (four decks) | 192 | 305 | 289 | 258 | 186 | 1230 | 15.5 % |
+| power | 41 |  |  |  |  | 41 | 0.5 % |
+| push | 59 | 55 | 74 | 58 | 63 | 309 | 3.9 % |
 | qaf | 2 |  |  |  |  | 2 | 0.0 % |
-| refloop | 3 | 4 | 4 | 3 | 4 | 17 | 0.2 % |
-| s22 | 51 |  |  |  |  | 51 | 0.6 % |
-| seq | 37 | 43 | 42 | 43 | 40 | 205 | 2.3 % |
-| stability | 109 | 123 | 129 | 119 | 126 | 606 | 6.9 % |
-| stress | 140 | 145 | 152 | 169 | 159 | 765 | 8.7 % |
-| testpin | 233 | 222 | 209 | 326 | 263 | 1254 | 14.2 % |
-| driver configuration: channel | 22 | 20 | 21 | 20 | 20 | 104 | 1.2 % |
-| lca configuration: channel | 21 | 21 | 23 | 22 | 23 | 109 | 1.2 % |
-| vsps_core configuration: channel | 38 | 38 | 40 | 38 | 35 | 188 | 2.1 % |
+| refloop | 4 | 3 | 4 | 4 | 4 | 18 | 0.2 % |
+| s22 | 52 |  |  |  |  | 52 | 0.7 % |
+| seq | 41 | 43 | 42 | 39 | 39 | 204 | 2.6 % |
+| stability | 112 | 114 | 114 | 127 | 126 | 595 | 7.5 % |
+| stress | 141 | 143 | 150 | 159 | 142 | 735 | 9.3 % |
+| testpin | 207 | 196 | 174 | 265 | 222 | 1064 | 13.4 % |
+| driver configuration: channel | 14 | 18 | 20 | 14 | 17 | 83 | 1.0 % |
+| lca configuration: channel | 18 | 18 | 26 | 20 | 17 | 98 | 1.2 % |
+| vsps_core configuration: channel | 34 | 36 | 33 | 35 | 36 | 173 | 2.2 % |
 
-The planted faults took 241 s of wall time, the builds, tests, DRC, LVS and extraction about two minutes together.
+The planted faults took 220 s of wall time, the builds, tests, DRC, LVS and extraction about two minutes together.
 
 Each bench's time-out in `signoff/txch.toml` stays at three times or more of its longest run on a machine loaded with 12 to 15 jobs on 8 cores.
